@@ -1,0 +1,60 @@
+# rufmatch build and checks
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DESIGN := build/sizing/channel.json
+BLOCKS := bandpass
+LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
+
+.PHONY: all check test signoff pending clean
+
+all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
+
+# set up the virtual environment
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# size the channel
+$(DESIGN): $(VENV)/done $(wildcard rufmatch/sizing/*.py) rufmatch/netlist.py
+	$(PY) -m rufmatch.sizing $@
+
+# write the schematic netlists
+build/netlists/%.spice: $(DESIGN) blocks/%.py scripts/netlist.py rufmatch/netlist.py
+	$(PY) scripts/netlist.py $* --design $(DESIGN) --out $@
+
+# draw the layouts in KLayout with the kit's PCells
+build/gds/%.gds: $(DESIGN) blocks/%.py scripts/layout.py $(LIBRARY)
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd block=$* -rd design=$(DESIGN) -rd out=$@ -r scripts/layout.py
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+test: all
+	$(PY) -m pytest -q --ignore=tests/after_signoff tests
+
+signoff: all
+	signoff run signoff/channel.toml
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# run the tests, sign off, read the sign-off run, then print what is open
+check: all
+	@start=$$(date +%s); \
+	$(PY) -m pytest -q --ignore=tests/after_signoff tests; tests=$$?; \
+	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	signoff run signoff/channel.toml; verdict=$$?; \
+	echo "time: signoff run channel $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	$(PY) -m pytest -q tests/after_signoff; after=$$?; \
+	echo "time: pytest after sign-off $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory pending; \
+	test $$tests -eq 0 && test $$verdict -eq 0 && test $$after -eq 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+* bandpass ac response
+vdd vdd 0 {vdd}
+ibias ibias 0 1n
+iin 0 bp dc 0 ac 1
+xdut vdd 0 ibias bp bandpass
+
+.control
+* sweep the bandpass
+ac dec 200 300 4k
+let gain = abs(v(bp))
+
+* find the peak and the -3 dB edges
+meas ac peak_ohm max gain
+echo "peak_ohm = $&peak_ohm"
+let slope = deriv(gain)
+meas ac f0_hz when slope=0 fall=1
+let edge = peak_ohm/sqrt(2)
+meas ac low_hz when gain=edge rise=1
+meas ac high_hz when gain=edge fall=1
+let q = f0_hz/(high_hz-low_hz)
+echo "q = $&q"
+
+* read the gain at the target
+meas ac gain_at find gain at=1043.35
+let gain_db = db(gain_at)
+echo "gain_db = $&gain_db"
+.endc
+.end

@@ -1,0 +1,12 @@
+* bandpass quiescent current
+vdd vdd 0 {vdd}
+ibias ibias 0 1n
+xdut vdd 0 ibias bp bandpass
+
+.control
+op
+let iq_na = -i(vdd)*1e9
+echo "iq_na = $&iq_na"
+echo "bp_v = $&v(bp)"
+.endc
+.end

@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by three reviewers who saw
+only the requirements and the plan, and a second time by reading the plan and
+the specification (nothing was simulated in that second review). The changes
+that the bandpass made to the plan had a review of their own. Every finding is
+listed here with the test or run of this project that covers it, or with the
+step of the plan's order of work that still has to cover it.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - finding
+     - covered by
+   * - R1
+     - A 1:1 lv NMOS mirror at 0.2 nA runs 1.4 to 2.3 times high at ff, because
+       its diode sits at 25 to 35 mV.
+     - The NMOS bias mirrors are hv. ``tests/test_mirror.py`` holds the I_E0
+       copy at ff within 5 % of its design value (ratio and current). The
+       sizing code refuses a design with a mirror diode under 4 Vt at tt, ss
+       and ff, and at ss, 0 C and 1.08 V (``tests/test_headroom.py``). The
+       centre_frequency row at ff, in ``signoff run``.
+   * - R2
+     - With lv T1 and T2, node 1 leaves the T1 cascode about 40 mV at ff, and Q
+       fell to 3.0 to 3.8.
+     - T1 and its cascode are hv. The sizing headroom check covers T1 and T1C
+       at tt, ss and ff; its survey at 0 C and 70 C is recorded in the design
+       file, and becomes binding with the sizing study (issue 3). The q row at
+       ff, in ``signoff run``.
+   * - R3
+     - An lv T7 is not off at rest, so the rest output carries the I6/I5
+       mismatch.
+     - Not built yet: the rectifier (order of work, step 3), with an op test
+       that I7 at rest stays below 1 % of I_K at ff and 70 C.
+   * - R4
+     - gain_sigma is read at 1043.35 Hz, on the skirt at ss and ff.
+     - The sizing code predicts the gain sigma at each corner's own f0 from the
+       kit's mismatch coefficients and sizes both mirrors for 0.5 dB. The
+       gain_sigma row at tt, ss and ff, in ``signoff run``. The comparison of
+       the prediction with the 40-sample result comes with the sizing study
+       (issue 3).
+   * - R5
+     - zero_shift at ss: the tone falls on the skirt and the full-scale tone
+       compresses the node 2 swing.
+     - Not built yet: the sizing study (issue 3) and the rectifier, lowpass
+       and shift bench (order of work, step 3).
+   * - R6
+     - The CI estimate was made for 8 cores; on 2 cores it is about 115
+       minutes.
+     - ``.ci/run`` prints the time of each step and the core count; the
+       closing note of each issue reports them. Mismatch runs are AC only.
+   * - R7
+     - The crossings paired cold with high caps and hot with low caps, which
+       cancel.
+     - Not built yet: ``make crossings`` (order of work, step 4).
+   * - R8
+     - An lv T9 puts the channel output near VSS.
+     - Not built yet: the lowpass (order of work, step 3).
+   * - M1
+     - The models are valid only up to L = 10 um.
+     - ``tests/test_netlist.py`` reads every built netlist for a length over
+       10 um, and the writer refuses one.
+   * - M2
+     - The nominal tone cache can go stale or be read half-written.
+     - Not built yet: the shift bench (order of work, step 3).
+   * - M3
+     - An lv NMOS output device leaks 26.5 nA when off at ff.
+     - Not built yet: the buffer (order of work, step 6).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - case
+     - covered by
+   * - S1
+     - T7, T8 and T9 are all hv NMOS, so T8 can only sink, and it subtracts
+       the rectified current from I_K: the output falls under signal where it
+       should rise. zero_shift and lowpass_ripple divide by this shift and pass
+       with the wrong sign.
+     - Not built yet. The rule is on the pending list under the rectifier, the
+       tone bench and zero_shift: a PMOS mirror between T8 and the output
+       node, and shift and tone benches that exit non-zero unless the nominal
+       tone output lies above the nominal rest output.
+   * - S2
+     - The lowest supply is never run at the slow, cold corner, where headroom
+       is least.
+     - The sizing code refuses a design without 4 Vt on every device at ss, 0
+       C and 1.08 V (the least margin there is T1 at 0.118 V against 0.094 V,
+       ``make`` of this issue). ``signoff sim signoff/channel.toml ac --corner
+       ss --at temp=0 --at vdd=1.08`` on the schematic gave f0 1020.9 Hz and Q
+       5.31. The crossing of ss, wcs, 0 C and 1.08 V for both blocks, with the
+       tone and buffer step benches, is on the pending list under the
+       crossings.
+   * - S3
+     - The centroid check trusts labels, so units labelled ABBA but wired ABAB
+       pass.
+     - Not built yet. The rule is on the pending list under the centroid
+       check: identify each unit's device from the nets of its terminals in
+       the built layout, fail where the label disagrees, and test it with
+       correct labels and swapped wiring.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes of the bandpass (thick-oxide bias PMOS, the loop-free cascode bias
+chain, the 2:1 I_E0 mirror, and a fixed C2/C1 with a tuned MIM unit) were
+reviewed by one reviewer who saw only the specification, the plan and the page
+of changes. The reviewer built an own bandpass deck with ideal sources on the
+kit's models, so the figures below are for the reviewer's sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - D1
+     - Node 1 keeps its headroom at ss, wcs, 0 C and 1.08 V: MP1 has 4.9 Vt and
+       its cascode 7.5 Vt, and the full tone lifts node 1 only to 0.83 V.
+     - none
+     - The sizing headroom check, binding at ss, 0 C and 1.08 V
+       (``tests/test_headroom.py`` reads its record in the design file).
+   * - D2
+     - The hv gate current is zero by the kit's model, not by measurement, and
+       the lv leakage is 3 % rather than 4 % at the diode's own bias. Headroom,
+       not leakage, decides the change.
+     - none
+     - The page of changes was reworded.
+   * - D3
+     - With the slope factors of both devices, the hv PMOS mirror needs 2.5
+       times the area of an lv one, not four times.
+     - minor
+     - The sizing code uses the slope factors it measures (``slope_p`` and
+       ``slope_n`` in the design file); the page of changes was corrected.
+   * - D4
+     - From the zero-current state and from a supply ramp, 54 reviewer runs
+       (tt, ss, ff at 0, 27 and 70 C and 1.08, 1.2 and 1.32 V) all reached the
+       operating point.
+     - none
+     - ``tests/test_startup.py`` solves the bandpass from the zero-current
+       state at ss, 0 C, 1.08 V, at tt, and at ff, 70 C, 1.32 V.
+   * - D5
+     - The 2:1 mirror needs the least gate area for a 0.5 dB gain sigma
+       (3170 um2 against 3680 for 5:1 and 3590 for 1:1 in the reviewer's
+       sizes), and a 40-sample run matched the arithmetic.
+     - none
+     - The gain_sigma row in ``signoff run``.
+   * - D6
+     - The 0.5 dB design target leaves more margin than the 40-sample sigma
+       needs; 0.7 dB would save area.
+     - minor
+     - Kept at 0.5 dB, because the bandpass fits in 15399 um2 with the MIM
+       array and its ring of dummy units over the devices (``make`` and
+       ``signoff run`` of the first bandpass issue).
+   * - D7
+     - A one-unit C1 inside a dummy ring would spend 72 % of the area row on
+       MIM, and would make the halved-C1 fault impossible.
+     - minor
+     - C1 is fixed at ten units and C2 at forty. The array keeps its ring of
+       dummy units, as the plan's cap array has it, so that every signal unit
+       sees the same neighbours, and lies over the device rows. The area row
+       waits for the whole channel (order of work, step 3).
+   * - D8
+     - Equal units keep C2/C1 at exactly four at every MIM corner; one MP1 unit
+       moves Q by 2 %.
+     - none
+     - The q row in ``signoff run``.
+   * - D9
+     - The I_K mirror and T6 of the rectifier and lowpass cost about 2.5 times
+       the area as hv PMOS; MP3 needs no matching.
+     - minor
+     - Not built yet: the rectifier and lowpass (order of work, step 3), whose
+       area budget must count it.

@@ -1,0 +1,65 @@
+Changes to the plan
+===================
+
+The bandpass was first sized with the device choice of the plan. Two of its
+assumptions did not hold in ngspice on the kit's models, and three details that
+the plan leaves open were fixed. This page states each change and the run that
+led to it. The design review of these changes is in the design review table.
+
+Bias PMOS are thick-oxide
+-------------------------
+
+The plan makes every PMOS mirror an ``sg13_lv_pmos``. Every bias PMOS of the
+channel (the mirror from ``ibias``, its cascodes and the cascode bias diode) is
+an ``sg13_hv_pmos`` instead.
+
+* Headroom. An lv PMOS diode at 0.1 nA per 2 um / 10 um unit sits at 64 mV at
+  ff and 70 C, which is 2.2 Vt, so it fails the headroom rule (4 Vt on every
+  mirror diode). A narrower and longer lv unit of the same area reaches 4.6 Vt,
+  but it draws more gate current (below). The hv diode sits at 0.32 V.
+* Gate leakage. An ``sg13_lv_pmos`` of 2 um / 10 um at ff and 27 C draws 0.39 pA
+  through its gate at its own operating point (0.118 V from source to gate) and
+  0.66 pA at 0.15 V. The mirror that the gain_sigma row needs holds about 80
+  such segments on the ``ibias`` node, so about 3 % of the 1 nA bias bypassed
+  the diode, and in the first run with stacked lv units every copy ran 4 % low
+  at ff. The hv oxide is about three times thicker, and the kit's hv model
+  has no gate current at all.
+
+The price is matching. The kit's threshold mismatch coefficient is 4.5 mV um
+for ``sg13_hv_pmos`` against 2.2 mV um for ``sg13_lv_pmos``. With the slope
+factors of the two devices (about 1.55 and 1.20) the hv mirror needs about 2.5
+times the area for the same current sigma. The sizing code trades the PMOS
+unit length against the size of the I_E0 mirror for the least total gate area
+that keeps the predicted gain sigma at 0.5 dB or less at every corner.
+
+Cascode bias chain
+------------------
+
+The cascode gate voltages come from a chain that starts at the bias input and
+has no loop: a PMOS copy (MP3, no cascode) feeds a long narrow hv NMOS diode
+(MNC, gate ``vnc``), an equal NMOS (MN2, gate ``vnc``) copies its current into a
+long narrow hv PMOS diode (MPC, gate ``vpc``). A first version fed the NMOS
+diode through a PMOS cascode biased from ``vpc``, which made a loop with a
+second stable state at zero current. ngspice found that state at ss, with node 2
+at 2 mV.
+
+The T1 cascode sits at the current density of the wide T1C, far below that of
+MNC, so the drain of T1 rests at about 0.12 V (4.7 Vt) at 27 C.
+
+I_E0 mirror ratio
+-----------------
+
+The I_E0 diode (MN0) carries 0.4 nA and the sink (MN1) 0.2 nA, with twice the
+units in the diode. For a given sigma of the copy this needs less area than
+the 5:1 mirror of the first estimate, where the small output device sets the
+sigma.
+
+Fixed capacitor ratio
+---------------------
+
+C2 is four times C1, as in the first estimate. With I_E0 fixed at 0.2 nA, Q
+then depends on the current ratio I_D0/I_E0 alone, which the integer unit count
+of MP1 sets. The sizing code then chooses the side of the MIM unit, on a 10 nm
+grid, that puts the predicted f0 at tt where the ss and ff corners leave equal
+margins to the window. C1 stays at ten units, so that a halved C1 is a real
+fault and no single unit sets the capacitor area.

@@ -1,0 +1,1 @@
+"""Matched layout primitives for IHP SG13G2."""

@@ -1,0 +1,53 @@
+"""SPICE subcircuit writer"""
+
+# Longest channel the kit's MOS models accept, in um
+MAX_LENGTH = 10.0
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
+CAP_MODELS = ("cap_cmim",)
+
+
+def number(value):
+    """Format a length in um as a SPICE value."""
+    return f"{value:.4g}u"
+
+
+def unit_lines(device):
+    """One instance line for every unit, and every series segment, of a MOS device."""
+    name, model = device["name"], device["model"]
+    if model not in MOS_MODELS:
+        raise ValueError(f"{name}: unknown MOS model {model!r}")
+    if device["l"] > MAX_LENGTH + 1e-9:
+        raise ValueError(f"{name}: segment length {device['l']} um is over {MAX_LENGTH} um")
+    series = device.get("series", 1)
+    size = f"w={number(device['w'])} l={number(device['l'])} ng={device.get('ng', 1)}"
+    lines = []
+    for unit in range(1, device["units"] + 1):
+        # chain the segments from source to drain
+        nets = [device["s"]]
+        nets += [f"{name}_{unit}_{k}" for k in range(1, series)]
+        nets += [device["d"]]
+        for k in range(series):
+            suffix = f"{unit}" if series == 1 else f"{unit}_{k + 1}"
+            lines.append(f"X{name}_{suffix} {nets[k + 1]} {device['g']} {nets[k]} {device['b']} {model} {size}")
+    return lines
+
+
+def cap_lines(cap):
+    """One instance line for every unit of a MIM capacitor, top plate first."""
+    if cap.get("model", "cap_cmim") not in CAP_MODELS:
+        raise ValueError(f"{cap['name']}: unknown capacitor model {cap.get('model')!r}")
+    size = f"w={number(cap['w'])} l={number(cap['l'])}"
+    return [f"X{cap['name']}_{unit} {cap['plus']} {cap['minus']} cap_cmim {size}"
+            for unit in range(1, cap["units"] + 1)]
+
+
+def subcircuit(name, block):
+    """Write a block's devices and capacitors as one subcircuit."""
+    lines = [f".subckt {name} {' '.join(block['ports'])}"]
+    for device in block["devices"]:
+        lines += unit_lines(device)
+    for cap in block.get("caps", []):
+        lines += cap_lines(cap)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

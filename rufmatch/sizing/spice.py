@@ -1,0 +1,86 @@
+"""ngspice runs on the kit's models"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# Corners of the specification: MOS process and MIM corner
+CORNERS = {
+    "tt": ("tt", "typ"),
+    "ss": ("ss", "wcs"),
+    "ff": ("ff", "bcs"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or printed no figures."""
+
+
+def kit_root():
+    """The kit's folder, which must exist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise SpiceError(f"kit folder {KIT} is missing under PDK_ROOT")
+    return kit
+
+
+def model_dir():
+    return kit_root() / "libs.tech" / "ngspice" / "models"
+
+
+def header(corner="tt", temp=27, models=None):
+    """Model lines and temperature for one corner."""
+    process, cap = CORNERS[corner]
+    folder = Path(models) if models else model_dir()
+    lines = []
+    for name, section in (("cornerMOSlv.lib", f"mos_{process}"),
+                          ("cornerMOShv.lib", f"mos_{process}"),
+                          ("cornerCAP.lib", f"cap_{cap}")):
+        path = folder / name
+        if not path.is_file():
+            raise SpiceError(f"model file {name} is missing")
+        lines.append(f".lib {path} {section}")
+    lines.append(f".temp {temp}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode in its own folder and return the printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # copy the kit's init file beside the deck, on one thread
+    init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copyfile(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("\nset num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+
+    # run ngspice
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "gmin" not in line:
+            raise SpiceError(f"ngspice reported an error in {folder / name}.sp: {line.strip()}")
+
+    # collect the figures
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise SpiceError(f"ngspice printed no figures for {folder / name}.sp")
+    return figures

@@ -1,0 +1,57 @@
+"""Sizing prediction against ngspice"""
+import copy
+
+import pytest
+
+from conftest import ROOT
+from rufmatch.sizing import simulate
+
+BENCH = ROOT / "benches" / "ac.sp"
+
+
+def test_prediction_matches_schematic_at_tt(design, run_folder):
+    print("running the ac bench on the bandpass schematic at tt")
+    simulated = simulate.run_bench(design["bandpass"], "bandpass", BENCH, run_folder)
+    predicted = design["predictions"]["tt"]
+    for key in simulate.TOLERANCE:
+        print(f"  {key}: predicted {predicted[key]:.4g}, simulated {simulated[key]:.4g}")
+    assert simulate.misses(predicted, simulated) == {}
+
+
+def test_swapped_capacitors_are_caught(design, run_folder):
+    block = copy.deepcopy(design["bandpass"])
+    caps = {c["name"]: c for c in block["caps"]}
+    caps["C1"]["plus"], caps["C2"]["plus"] = caps["C2"]["plus"], caps["C1"]["plus"]
+    print("running the ac bench with C1 and C2 swapped")
+    simulated = simulate.run_bench(block, "bandpass", BENCH, run_folder)
+    assert "q" in simulate.misses(design["predictions"]["tt"], simulated)
+
+
+def test_doubled_bias_current_is_caught(design, run_folder):
+    block = copy.deepcopy(design["bandpass"])
+    mirror = {d["name"]: d for d in block["devices"]}
+    mirror["MN1"]["units"] *= 2
+    print("running the ac bench with I_E0 doubled")
+    simulated = simulate.run_bench(block, "bandpass", BENCH, run_folder)
+    assert simulate.misses(design["predictions"]["tt"], simulated)
+
+
+def test_misses_just_past_each_tolerance():
+    simulated = {"f0_hz": 1000.0, "q": 5.0, "peak_ohm": 1e8}
+    for key, limit in simulate.TOLERANCE.items():
+        inside = dict(simulated, **{key: simulated[key] * (1 + limit * 0.99)})
+        outside_high = dict(simulated, **{key: simulated[key] * (1 + limit * 1.01)})
+        outside_low = dict(simulated, **{key: simulated[key] * (1 - limit * 1.01)})
+        assert simulate.misses(inside, simulated) == {}
+        assert list(simulate.misses(outside_high, simulated)) == [key]
+        assert list(simulate.misses(outside_low, simulated)) == [key]
+
+
+def test_misses_refuses_missing_or_garbled_figures():
+    simulated = {"f0_hz": 1000.0, "q": 5.0, "peak_ohm": 1e8}
+    with pytest.raises(KeyError):
+        simulate.misses({"f0_hz": 1000.0, "q": 5.0}, simulated)
+    with pytest.raises(ValueError):
+        simulate.misses(dict(simulated, q=float("nan")), simulated)
+    with pytest.raises(ValueError):
+        simulate.misses(simulated, dict(simulated, f0_hz=-1.0))
