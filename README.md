@@ -37,6 +37,26 @@ The specification is in `signoff/channel.limits.toml` and
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
 and faults.
 
+## Status
+
+The bandpass is laid out and signed off row by row on its extracted netlist.
+Its figures from `signoff run signoff/channel.toml` of the first bandpass
+issue are below. The quiescent_current row is measured on the bandpass alone
+until the rectifier and lowpass join it, so it holds only part of the channel's
+current. The zero_shift and area rows need the whole channel and stay on the
+pending list.
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| centre_frequency (Hz) | 1026.2 | 932.5 | 1139.9 |
+| q | 5.408 | 5.395 | 5.424 |
+| gain_sigma (dB, 40 samples) | 0.074 | 0.289 | 0.481 |
+| quiescent_current (nA, bandpass only) | 5.09 | 5.09 | 5.09 |
+
+The bias PMOS are thick-oxide devices, where the plan has thin-oxide ones.
+`doc/plan_changes.rst` gives the reasons, and `doc/design_review.rst` the
+review of that change.
+
 ## Layout
 
 | folder | content |
