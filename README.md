@@ -39,7 +39,8 @@ and faults.
 
 ## Status
 
-The bandpass is laid out and signed off row by row on its extracted netlist.
+The bandpass is laid out, and the rows it can hold are met on its extracted
+netlist; the channel is not signed off while the pending list holds rows.
 Its figures from `signoff run signoff/channel.toml` of the first bandpass
 issue are below. The quiescent_current row is measured on the bandpass alone
 until the rectifier and lowpass join it, so it holds only part of the channel's
