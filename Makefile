@@ -8,7 +8,7 @@ DESIGN := build/sizing/channel.json
 BLOCKS := bandpass
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 
-.PHONY: all check test signoff pending clean
+.PHONY: all check test signoff pending clean portraits doc-tables
 
 all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
 
@@ -31,6 +31,14 @@ build/gds/%.gds: $(DESIGN) blocks/%.py scripts/layout.py $(LIBRARY)
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd block=$* -rd design=$(DESIGN) -rd out=$@ -r scripts/layout.py
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# draw the phase portraits and write the tables of doc/sizing.rst, both committed as generated files
+portraits: $(DESIGN)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test,plot]"
+	$(PY) scripts/phase_portraits.py --design $(DESIGN)
+
+doc-tables: $(DESIGN)
+	$(PY) scripts/sizing_tables.py --design $(DESIGN)
 
 test: all
 	$(PY) -m pytest -q --ignore=tests/after_signoff tests

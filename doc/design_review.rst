@@ -29,27 +29,39 @@ First review of the plan
    * - R2
      - With lv T1 and T2, node 1 leaves the T1 cascode about 40 mV at ff, and Q
        fell to 3.0 to 3.8.
-     - T1 and its cascode are hv. The sizing headroom check covers T1 and T1C
-       at tt, ss and ff; its survey at 0 C and 70 C is recorded in the design
-       file, and becomes binding with the sizing study (issue 3). The q row at
-       ff, in ``signoff run``.
+     - T1 and its cascode are hv. The sizing headroom check refuses a design
+       with less than 4 Vt on any held device of the whole channel at tt, ss
+       and ff at 0 C, 27 C and 70 C, and at ss, 0 C and 1.08 V
+       (``tests/test_headroom.py`` reads its record in the design file). The
+       q row at ff, in ``signoff run``.
    * - R3
      - An lv T7 is not off at rest, so the rest output carries the I6/I5
        mismatch.
-     - Not built yet: the rectifier (order of work, step 3), with an op test
-       that I7 at rest stays below 1 % of I_K at ff and 70 C.
+     - T7, T8 and T9 are hv in the sizing study's schematic.
+       ``tests/test_rectify.py`` runs an ngspice op of the channel schematic
+       at ff and 70 C and holds I7 at rest below 1 % of I_K (0.88 % in the
+       ``make`` run of the sizing study). The design file records I7 at rest
+       at every corner and temperature. The zero_shift row waits for the
+       whole channel (order of work, step 5).
    * - R4
      - gain_sigma is read at 1043.35 Hz, on the skirt at ss and ff.
-     - The sizing code predicts the gain sigma at each corner's own f0 from the
-       kit's mismatch coefficients and sizes both mirrors for 0.5 dB. The
-       gain_sigma row at tt, ss and ff, in ``signoff run``. The comparison of
-       the prediction with the 40-sample result comes with the sizing study
-       (issue 3).
+     - The sizing code predicts the gain sigma at each corner's own f0 by
+       sampling its transfer function with drawn mirror errors, and sizes both
+       mirrors for 0.5 dB. The gain_sigma row at tt, ss and ff, in ``signoff
+       run``. ``tests/after_signoff/test_gain_sigma.py`` holds the prediction
+       within a factor of 1.5 of the 40-sample sigma of the run at every
+       corner.
    * - R5
      - zero_shift at ss: the tone falls on the skirt and the full-scale tone
        compresses the node 2 swing.
-     - Not built yet: the sizing study (issue 3) and the rectifier, lowpass
-       and shift bench (order of work, step 3).
+     - The sizing study integrates (1) for the full-scale centre tone at each
+       corner, and ``tests/test_dynamics.py`` holds the compressed swing within
+       10 % of an ngspice transient of the bandpass schematic at tt. The study
+       drives the rectifier and lowpass schematic with that period, chooses
+       the dead zone, T9 and the gain for a predicted zero_shift of 5 % or less
+       at 3 sigma at every corner (4.8 % at ss), and records the predictions
+       in the design file. The zero_shift row itself waits for the shift
+       bench and the whole channel (order of work, step 5).
    * - R6
      - The CI estimate was made for 8 cores; on 2 cores it is about 115
        minutes.
@@ -61,7 +73,10 @@ First review of the plan
      - Not built yet: ``make crossings`` (order of work, step 4).
    * - R8
      - An lv T9 puts the channel output near VSS.
-     - Not built yet: the lowpass (order of work, step 3).
+     - T9 is an hv array shaped for a rest output of at least 0.22 V at ff
+       and 70 C. The sizing study records the rest output at every corner and
+       temperature (0.27 V to 0.47 V). The op bench of the whole channel
+       waits for step 5 of the order of work.
    * - M1
      - The models are valid only up to L = 10 um.
      - ``tests/test_netlist.py`` reads every built netlist for a length over
@@ -88,10 +103,11 @@ Second review of the plan
        the rectified current from I_K: the output falls under signal where it
        should rise. zero_shift and lowpass_ripple divide by this shift and pass
        with the wrong sign.
-     - Not built yet. The rule is on the pending list under the rectifier, the
-       tone bench and zero_shift: a PMOS mirror between T8 and the output
-       node, and shift and tone benches that exit non-zero unless the nominal
-       tone output lies above the nominal rest output.
+     - The sizing study's schematic turns T8's current round through a PMOS
+       mirror (MR0, MR1) into the output node, and its tone runs refuse an
+       output that does not rise (``tests/test_rectify.py`` feeds them a
+       falling one). The shift and tone benches with their sign rule are on
+       the pending list under the rectifier, the tone bench and zero_shift.
    * - S2
      - The lowest supply is never run at the slow, cold corner, where headroom
        is least.
@@ -184,3 +200,48 @@ kit's models, so the figures below are for the reviewer's sizes.
      - minor
      - Not built yet: the rectifier and lowpass (order of work, step 3), whose
        area budget must count it.
+
+Review of the revised plan
+--------------------------
+
+After the bandpass landed, one reviewer read the requirements, the revised plan
+and the next work items, with short ngspice and numpy runs of its own. The plan
+was changed as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - finding
+     - covered by
+   * - P1
+     - At ss and 0 C the benches on the extracted bandpass read a point of
+       ngspice's transient fallback, which is no solution of the circuit.
+     - Not built yet for the benches (order of work, step 3). The sizing
+       code's own ngspice runs refuse a run whose log shows the fallback
+       (``rufmatch/sizing/spice.py``, ``tests/test_spice.py`` on logs with and
+       without it).
+   * - P2
+     - A cache key that hashes the whole sample header reruns the tone for
+       every sample.
+     - Not built yet: the shift bench (order of work, step 5).
+   * - P3
+     - The first-order gain-sigma prediction reads about half the measured
+       sigma at tt, where the tone sits near the peak.
+     - The study samples the transfer function with drawn mirror and MIM
+       errors (``rufmatch/sizing/sampling.py``), and
+       ``tests/after_signoff/test_gain_sigma.py`` holds it against the
+       40-sample sigma at every corner. ``tests/test_sampling.py`` holds the
+       sampled figure above the first-order one at tt.
+   * - P4
+     - A quasi-static rectifier overstates the rectified mean at 1043 Hz by up
+       to 2.6 times, because the rectifier node slews on I6 - I5 alone.
+     - The study takes the mean from an ngspice transient of the rectifier and
+       lowpass schematic driven by the integrated node 2 period, with T7, T8
+       and the turn-round mirror kept small (within 6 % of the quasi-static
+       mean at every corner). ``tests/test_rectify.py`` holds both means
+       together at 10 Hz.
+   * - P5
+     - A fault planted in the sizing source is sized away by the next round.
+     - Not built yet: the faults of the whole channel (order of work, step 5).

@@ -58,3 +58,27 @@ def test_design_file_records_headroom(design):
         print(f"  {row['corner']} {row['temp']} C {row['vdd']} V: least {row['least_device']} {row['least_v']:.3f} V")
         assert row["short"] == {}
         assert row["least_v"] >= row["limit_v"]
+
+
+def test_skipped_device_is_recorded_not_held(run_folder):
+    print("checking a block whose off device sits at zero VDS, once held and once skipped")
+    block = {"ports": ["vdd", "vss"],
+             "devices": [{"name": "MN", "model": "sg13_hv_nmos", "w": 1.0, "l": 1.0, "ng": 1, "units": 1,
+                          "series": 1, "d": "vss", "g": "vss", "s": "vss", "b": "vss"},
+                         {"name": "MP", "model": "sg13_hv_pmos", "w": 1.0, "l": 1.0, "ng": 1, "units": 1,
+                          "series": 1, "d": "a", "g": "a", "s": "vdd", "b": "vdd"},
+                         {"name": "MD", "model": "sg13_hv_nmos", "w": 1.0, "l": 1.0, "ng": 1, "units": 1,
+                          "series": 1, "d": "a", "g": "a", "s": "vss", "b": "vss"}]}
+    with pytest.raises(headroom.HeadroomError):
+        headroom.check(block, "pair", [("tt", 27, 1.2)], run_folder / "held")
+    report = headroom.check(block, "pair", [("tt", 27, 1.2)], run_folder / "skipped", skip=("MN",))
+    print(f"  least held {report[0]['least_device']}, skipped {report[0]['skipped']}")
+    assert report[0]["short"] == {} and report[0]["skipped"]["MN"] == 0.0
+
+
+def test_design_file_holds_every_corner_cold_and_hot(design):
+    seen = {(row["corner"], row["temp"], row["vdd"]) for row in design["headroom"]}
+    for corner in ("tt", "ss", "ff"):
+        for temp in (0, 27, 70):
+            assert (corner, temp, 1.2) in seen
+    assert ("ss", 0, 1.08) in seen

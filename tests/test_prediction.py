@@ -4,15 +4,20 @@ import copy
 import pytest
 
 from conftest import ROOT
-from rufmatch.sizing import simulate
+from rufmatch.sizing import simulate, spice
 
 BENCH = ROOT / "benches" / "ac.sp"
 
 
 def test_prediction_matches_schematic_at_tt(design, run_folder):
-    print("running the ac bench on the bandpass schematic at tt")
-    simulated = simulate.run_bench(design["bandpass"], "bandpass", BENCH, run_folder)
-    predicted = design["predictions"]["tt"]
+    values = design["values"]
+
+    # add the sizing's wiring allowance to the schematic, so that both see the same capacitance
+    wiring = f"cwiring1 n1 vss {values['wiring_n1']:.4e}\ncwiring2 bp vss {values['wiring_bp']:.4e}\n"
+    deck = simulate.bench_deck(design["bandpass"], "bandpass", BENCH).replace(".ends bandpass", wiring + ".ends bandpass")
+    print("running the ac bench on the bandpass schematic with its wiring allowance at tt")
+    simulated = spice.run(deck, run_folder, "ac")
+    predicted = design["cells"]["bandpass"]["tt"]
     for key in simulate.TOLERANCE:
         print(f"  {key}: predicted {predicted[key]:.4g}, simulated {simulated[key]:.4g}")
     assert simulate.misses(predicted, simulated) == {}
@@ -24,7 +29,7 @@ def test_swapped_capacitors_are_caught(design, run_folder):
     caps["C1"]["plus"], caps["C2"]["plus"] = caps["C2"]["plus"], caps["C1"]["plus"]
     print("running the ac bench with C1 and C2 swapped")
     simulated = simulate.run_bench(block, "bandpass", BENCH, run_folder)
-    assert "q" in simulate.misses(design["predictions"]["tt"], simulated)
+    assert "q" in simulate.misses(design["cells"]["bandpass"]["tt"], simulated)
 
 
 def test_doubled_bias_current_is_caught(design, run_folder):
@@ -33,7 +38,7 @@ def test_doubled_bias_current_is_caught(design, run_folder):
     mirror["MN1"]["units"] *= 2
     print("running the ac bench with I_E0 doubled")
     simulated = simulate.run_bench(block, "bandpass", BENCH, run_folder)
-    assert simulate.misses(design["predictions"]["tt"], simulated)
+    assert simulate.misses(design["cells"]["bandpass"]["tt"], simulated)
 
 
 def test_misses_just_past_each_tolerance():

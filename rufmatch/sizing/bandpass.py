@@ -39,7 +39,7 @@ def block(v):
         mos("MN2", HV, v["mnc"], 1, "vpc", "vnc", "vss", "vss", "ncasbias"),
 
         # loop: T1 with its cascode, and the follower T2
-        mos("T1", HV, v["t1"], 1, "x1", "bp", "vss", "vss"),
+        mos("T1", HV, v["t1"], v["t1_units"], "x1", "bp", "vss", "vss"),
         mos("T1C", HV, v["t1c"], 1, "n1", "vnc", "x1", "vss"),
         mos("T2", LV, v["t2"], 1, "vdd", "n1", "bp", "vss"),
     ]
@@ -71,11 +71,12 @@ FIRST_GUESS = {
     "nmos_unit": {"w": 5.0, "l": 10.0},
     "mn0_units": 8, "mn1_units": 4,
     "mnc": {"w": 0.3, "l": 10.0, "series": 6},
-    "t1": {"w": 1.0, "l": 10.0},
+    # T1 is a square array of units so that its threshold sigma sets a narrow dead zone in the rectifier
+    "t1": {"w": 1.0, "l": 10.0, "series": 3}, "t1_units": 3,
     "t1c": {"w": 4.0, "l": 1.0},
     "t2": {"w": 0.3, "l": 10.0},
     "cap_unit": 10.0, "c1_units": 10, "c2_units": 40,
     # wiring capacitance of node 1 and node 2 to other nets, from the extracted layout;
-    # tests/after_signoff/test_wiring.py holds it within 25 % of the last sign-off run
+    # tests/after_signoff/test_extracted_wiring.py holds it within 25 % of the last sign-off run
     "wiring_n1": 64e-15, "wiring_bp": 164e-15,
 }

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import re
 
-from rufmatch.sizing import devices, spice, transfer
+from rufmatch.sizing import devices, rectifier, sampling, spice, transfer
 from rufmatch.sizing.bandpass import block, currents
 
 MISMATCH_FILES = ("sg13g2_moslv_mismatch.lib", "sg13g2_moshv_mismatch.lib")
@@ -69,24 +69,40 @@ def measure(values, corner, folder, temp=27, vdd=1.2):
     sink += devices.placed(dev["T1"], d="x1", g="bp", s="0", b="0")
     node2 = devices.drain_conductance(sink, "bp", v2, corner, temp, folder / "g2", {"nb": vnb, "x1": 0.15})
 
+    # measure T5 of the rectifier apart, which shares node 2 with T1 in the channel; its drain rests low
+    t5 = {d["name"]: d for d in rectifier.rectifier(values)}["T5"]
+    rectifier_node2 = devices.drain_conductance(devices.placed(t5, d="x5", g="bp", s="0", b="0"), "bp", v2,
+                                                corner, temp, folder / "t5", {"x5": 0.05})
+
     # capacitance of one MIM unit
     cap = {"w": values["cap_unit"], "l": values["cap_unit"]}
     unit = devices.unit_capacitance(cap, corner, temp, folder / "mim")
 
     return {"corner": corner, "temp": temp, "V_t": vt, "n1": t1["n"], "kappa": t2["kappa"], "m2": t2["source_n"],
-            "g1": node1["g"], "g2": node2["g"], "cn1": node1["c"], "cn2": node2["c"], "unit_cap": unit, "V2": v2, "V1": v1,
+            "g1": node1["g"], "g2": node2["g"], "cn1": node1["c"], "cn2": node2["c"], "cn2_t5": rectifier_node2["c"], "unit_cap": unit, "V2": v2, "V1": v1,
             "vnc": vnc, "vpc": vpc, "nbias": vnb, "slope_p": slope_p, "slope_n": slope_n,
             "avt": mismatch_coefficients()}
+
+
+def measure_corners(values, folder):
+    """Figures at tt, ss and ff, one corner per core."""
+    corners = ("tt", "ss", "ff")
+    return dict(zip(corners, spice.parallel(lambda c: measure(values, c, Path(folder) / c), corners)))
 
 
 def loop_values(values, figures, scale_d=1.0, scale_e=1.0):
     """Inputs of the transfer function for a design at one corner."""
     cur = currents(values)
     return {"C1": values["c1_units"] * figures["unit_cap"] + figures["cn1"] + values["wiring_n1"],
-            "C2": values["c2_units"] * figures["unit_cap"] + figures["cn2"] + values["wiring_bp"],
+            "C2": values["c2_units"] * figures["unit_cap"] + figures["cn2"] + figures["cn2_t5"] + values["wiring_bp"],
             "I_D0": cur["I_D0"] * scale_d, "I_E0": cur["I_E0"] * scale_e,
             "n1": figures["n1"], "m2": figures["m2"], "V_t": figures["V_t"], "kappa": figures["kappa"],
             "g1": figures["g1"], "g2": figures["g2"]}
+
+
+def bandpass_alone(figures):
+    """Figures of the bandpass cell without the rectifier's T5 on node 2."""
+    return dict(figures, cn2_t5=0.0)
 
 
 def predict(values, figures):
@@ -114,8 +130,8 @@ def offsets(values, figures):
     return table
 
 
-def gain_sigma(values, figures, step=0.01):
-    """Predicted sigma of the gain at the target frequency over mismatch, in dB."""
+def linear_gain_sigma(values, figures, step=0.01):
+    """First-order sigma of the gain at the target frequency, in dB, and its slopes in ln I_D0 and ln I_E0."""
     def gain(scale_d, scale_e):
         loop = loop_values(values, figures, scale_d, scale_e)
         return 20 * math.log10(transfer.response([TARGET_HZ], loop)[0])
@@ -126,6 +142,33 @@ def gain_sigma(values, figures, step=0.01):
     variance = sum(((slope_d * row["d"] + slope_e * row["e"]) * row["sigma_mv"]) ** 2
                    for row in offsets(values, figures).values())
     return math.sqrt(variance), {"dB_per_lnD": slope_d, "dB_per_lnE": slope_e}
+
+
+def mim_parts(values, figures, coefficient):
+    """MIM part of C1 and C2, F, and its relative sigma with every unit drawn on its own."""
+    area = values["cap_unit"] ** 2
+    return {name: {"farad": values[key] * figures["unit_cap"], "sigma": coefficient / math.sqrt(values[key] * area)}
+            for name, key in (("C1", "c1_units"), ("C2", "c2_units"))}
+
+
+def gain_sigma(values, figures, mim=None, count=sampling.SAMPLES, seed=sampling.SEED):
+    """Sampled sigma of the gain at the target frequency over mismatch, in dB, with the linear figures beside it.
+
+    The draws cover the threshold of every mirror device and the MIM units of C1 and C2.
+    Threshold mismatch of T1 and T2 is left out, since it does not move gm in weak inversion.
+    The kit's current-factor and width mismatch are left out too, since each adds well under
+    1 % to the spread of the mirror currents that the threshold gives.
+    """
+    # read the MIM coefficient unless the caller holds it
+    if mim is None:
+        mim = sampling.mim_coefficient()
+
+    # sample the loop, then keep the first-order figures for comparison
+    drawn = sampling.sample_gain(loop_values(values, figures), offsets(values, figures),
+                                 mim_parts(values, figures, mim), TARGET_HZ, count, seed)
+    linear, slopes = linear_gain_sigma(values, figures)
+    return drawn["sigma_db"], {**slopes, "gain_sigma_linear_db": linear, "gain_shift_db": drawn["shift_db"],
+                               "gain_sigma_samples": drawn["samples"], "gain_sigma_seed": drawn["seed"]}
 
 
 def centred_target(values, by_corner):
@@ -178,13 +221,18 @@ def mirror_area(values):
 
 def size_mirror(values, by_corner, limit=GAIN_SIGMA_DESIGN_DB, most=40, stacks=range(1, 5)):
     """Least mirror area, over PMOS unit stacks and I_E0 mirror units (diode twice the output),
-    that keeps the predicted gain sigma within the design value at every corner."""
+    that keeps the sampled gain sigma within the design value at every corner.
+
+    Every trial draws the same numbers (one seed), so the sigma falls smoothly with the mirror
+    size and the first passing unit count of each stack is the least one.
+    """
+    mim = sampling.mim_coefficient()
     best = None
     for series in stacks:
         for units in range(1, most + 1):
             trial = dict(values, mn1_units=units, mn0_units=2 * units,
                          pmos_unit=dict(values["pmos_unit"], series=series))
-            sigmas = {c: gain_sigma(trial, f)[0] for c, f in by_corner.items()}
+            sigmas = {c: gain_sigma(trial, f, mim)[0] for c, f in by_corner.items()}
             if max(sigmas.values()) <= limit:
                 if best is None or mirror_area(trial) < best[0]:
                     best = (mirror_area(trial), trial, sigmas)
@@ -198,7 +246,7 @@ def design(values, q_design, folder, rounds=4):
     """Alternate measurement and choice until the integer design settles."""
     history = []
     for round_index in range(rounds):
-        by_corner = {c: measure(values, c, Path(folder) / f"round{round_index}" / c) for c in ("tt", "ss", "ff")}
+        by_corner = measure_corners(values, Path(folder) / f"round{round_index}")
         f_target, _ = centred_target(values, by_corner)
         chosen = choose_loop(values, by_corner["tt"], q_design, f_target)
         chosen, sigmas = size_mirror(chosen, by_corner)
@@ -212,5 +260,5 @@ def design(values, q_design, folder, rounds=4):
         values = chosen
         if settled:
             break
-    by_corner = {c: measure(values, c, Path(folder) / "final" / c) for c in ("tt", "ss", "ff")}
+    by_corner = measure_corners(values, Path(folder) / "final")
     return values, by_corner, history

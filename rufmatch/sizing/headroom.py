@@ -50,19 +50,28 @@ def operating_point(block, name, corner, temp, vdd, folder, ibias=1e-9):
     return voltages
 
 
-def check(block, name, conditions, folder, refuse=True):
-    """VDS of every device at each condition; refuse the design where one falls short."""
+def check(block, name, conditions, folder, refuse=True, skip=()):
+    """VDS of every device at each condition; refuse the design where one falls short.
+
+    Devices in skip carry no saturated current at rest by design; their VDS is recorded, not held.
+    """
+    # solve every condition, one run per core
+    def solve(condition):
+        corner, temp, vdd = condition
+        return operating_point(block, name, corner, temp, vdd, Path(folder) / f"{corner}_{temp}C_{vdd}V")
+    solved = spice.parallel(solve, conditions)
+
     report = []
-    for corner, temp, vdd in conditions:
-        run = Path(folder) / f"{corner}_{temp}C_{vdd}V"
-        voltages = operating_point(block, name, corner, temp, vdd, run)
-        table = drain_source(block, voltages)
+    for (corner, temp, vdd), voltages in zip(conditions, solved):
+        every = drain_source(block, voltages)
+        table = {device: vds for device, vds in every.items() if device not in skip}
         short = shortfalls(table, temp)
         least = min(table, key=table.get)
         report.append({"corner": corner, "temp": temp, "vdd": vdd,
                        "limit_v": MINIMUM_VT * thermal_voltage(temp),
                        "least_device": least, "least_v": table[least],
-                       "short": short, "nodes": voltages})
+                       "short": short, "skipped": {device: every[device] for device in skip if device in every},
+                       "nodes": voltages})
         print(f"headroom {corner} {temp} C {vdd} V: least {least} {table[least]:.3f} V"
               + (f", short: {', '.join(sorted(short))}" if short else ""))
         if short and refuse:

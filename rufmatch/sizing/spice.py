@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -19,6 +20,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed or printed no figures."""
+
+
+# ngspice's line when gmin and source stepping fail and it takes a short transient's last point instead
+FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
+
+
+def fell_back(text):
+    """True when a run's output shows the transient operating point fallback."""
+    return bool(FALLBACK.search(text))
 
 
 def kit_root():
@@ -71,6 +81,10 @@ def run(deck, folder, name="run"):
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
+
+    # refuse an operating point that is a transient snapshot, not a solution
+    if fell_back(result.stdout + result.stderr):
+        raise SpiceError(f"ngspice fell back to a transient operating point in {folder / name}.sp")
     for line in (result.stdout + result.stderr).splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "gmin" not in line:
             raise SpiceError(f"ngspice reported an error in {folder / name}.sp: {line.strip()}")
@@ -84,3 +98,15 @@ def run(deck, folder, name="run"):
     if not figures:
         raise SpiceError(f"ngspice printed no figures for {folder / name}.sp")
     return figures
+
+
+def workers():
+    """Cores this process may use; each ngspice run takes one."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def parallel(function, items):
+    """function(item) for every item, one ngspice run per core at a time, results in order."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=min(workers(), max(1, len(items)))) as pool:
+        return list(pool.map(function, items))

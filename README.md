@@ -8,9 +8,10 @@ built from source, and the sign-off command `signoff` judges each block over
 corners, mismatch and extraction.
 
 The channel follows A Speech Feature Extraction Circuit Suitable for Chip
-Technology, section 2. The bandpass section is built so far. Its design values
-come from the sizing code, which writes `build/sizing/channel.json`; the
-netlist, the layout and the benches all read that file.
+Technology, section 2. The bandpass section is laid out so far. Every design
+value of the channel (bandpass, rectifier and lowpass) comes from the sizing
+study, which writes `build/sizing/channel.json`. The netlists, the layouts and
+the benches all read that file. `doc/sizing.rst` is the guide to the study.
 
 ## Set-up
 
@@ -23,7 +24,13 @@ and the sign-off command `signoff` on the path. Then run:
 `make` creates a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`, sizes the channel, and writes every netlist and GDS under
 `build/`. `make check` runs the tests, then `signoff run signoff/channel.toml`,
-then prints the open items of `signoff/pending`.
+then the tests that read the sign-off run, then prints the open items of
+`signoff/pending`.
+
+Two targets write generated files that are committed. `make portraits` draws
+the phase portraits of `doc/figures/` (it installs matplotlib, the `plot`
+extra of `pyproject.toml`), and `make doc-tables` writes the tables of
+`doc/generated/` from the design file. Run both after a change to the sizing.
 
 ## Sign-off
 
@@ -40,19 +47,24 @@ and faults.
 ## Status
 
 The bandpass is laid out, and the rows it can hold are met on its extracted
-netlist; the channel is not signed off while the pending list holds rows.
-Its figures from `signoff run signoff/channel.toml` of the first bandpass
-issue are below. The quiescent_current row is measured on the bandpass alone
-until the rectifier and lowpass join it, so it holds only part of the channel's
-current. The zero_shift and area rows need the whole channel and stay on the
-pending list.
+netlist. The channel is not signed off while the pending list holds rows. The
+figures below are from `signoff run signoff/channel.toml` of the sizing-study
+issue, on the bandpass cell alone. The quiescent_current row is measured on the
+bandpass until the rectifier and lowpass join it, so it holds only part of the
+channel's current. The zero_shift and area rows need the whole channel and stay
+on the pending list.
 
 | row | tt | ss | ff |
 |---|---|---|---|
-| centre_frequency (Hz) | 1026.2 | 932.5 | 1139.9 |
-| q | 5.408 | 5.395 | 5.424 |
-| gain_sigma (dB, 40 samples) | 0.074 | 0.289 | 0.481 |
-| quiescent_current (nA, bandpass only) | 5.09 | 5.09 | 5.09 |
+| centre_frequency (Hz) | 1046.7 | 950.7 | 1159.2 |
+| q | 5.392 | 5.337 | 5.423 |
+| gain_sigma (dB, 40 samples) | 0.135 | 0.300 | 0.501 |
+| quiescent_current (nA, bandpass only) | 4.90 | 4.89 | 4.90 |
+
+The sizing study predicts the whole channel at 6.99 nA, a zero_shift of 4.8 %
+at 3 sigma at ss (3.9 % at tt, 3.4 % at ff) and about 28000 um2, and it finds
+the lowpass_ripple stretch row out of reach with a 50 Hz cutoff (38 % to 61 %).
+`doc/sizing.rst` gives these predictions and what each rests on.
 
 The bias PMOS are thick-oxide devices, where the plan has thin-oxide ones.
 `doc/plan_changes.rst` gives the reasons, and `doc/design_review.rst` the
@@ -63,11 +75,11 @@ review of that change.
 | folder | content |
 |---|---|
 | `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement, router, netlist writer |
-| `rufmatch/sizing/` | the sizing code (python3 with numpy, scipy and sympy) |
+| `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
 | `blocks/` | one file a block: its schematic and its layout |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlist |
 | `scripts/` | entry points for the netlist writer and for KLayout |
-| `doc/` | design review table and changes to the plan |
+| `doc/` | the sizing guide with its generated tables and figures, the design review table and changes to the plan |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 
 The layout code runs inside `klayout -zz -r` with `KLAYOUT_PATH` set to the
