@@ -15,7 +15,7 @@ def test_estimate_against_hand_calculation():
     place = area.PLACE_UM2 * area.OVERHEAD
     hand = max(area.ROW_FACTOR * gate * area.OVERHEAD, columns * rows * place)
     found = area.estimate(BLOCK, 10.0)
-    print(f"  {found['area_um2']:.0f} um2 against {hand:.0f} um2 by hand ({columns} x {rows} places)")
+    print(f"  {found['area_um2']:.0f} um2 against {hand:.0f} um2 from the formula ({columns} x {rows} places)")
     assert found["area_um2"] == pytest.approx(hand, rel=1e-9)
 
 

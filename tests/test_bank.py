@@ -40,7 +40,7 @@ def test_sixteen_rows_and_the_reference_row():
     assert row["fc_hz"] == pytest.approx(REFERENCE["fc_hz"], rel=1e-6)
     assert row["iq_a"] == pytest.approx(REFERENCE["iq_a"], rel=1e-6)
 
-    # check the area by hand: 108 units on 11 by 10 places, one dummy ring
+    # check the area against its formula: 108 units on 11 by 10 places, one dummy ring
     assert row["area_um2"] == pytest.approx(13 * 12 * 150.0)
     assert row["q_own"] == pytest.approx(5.428, abs=0.0005)
 

@@ -18,7 +18,7 @@ def test_dead_zone_sigma_against_hand_calculation(design):
     avt = mismatch_coefficients()
     dev = rectify.device_map(values)
 
-    # add the two device differences by hand
+    # add the two device differences in quadrature
     def sigma(name):
         d = dev[name]
         return avt[d["model"]] / math.sqrt(d["w"] * d["l"] * d["units"] * d["series"])
@@ -196,7 +196,7 @@ def test_ripple_against_a_linear_output_node(design):
         wave = np.fft.irfft(harmonics * z * len(out), n=len(out))
         hand = wave.max() - wave.min()
         ripple = tone["ripple_pct"] * tone["shift_v"] / 100
-        print(f"  {corner}: ripple {ripple * 1e3:.2f} mV from the transient, {hand * 1e3:.2f} mV by hand")
+        print(f"  {corner}: ripple {ripple * 1e3:.2f} mV from the transient, {hand * 1e3:.2f} mV from a linear output node")
         assert ripple == pytest.approx(hand, rel=0.25)
 
 
@@ -261,3 +261,27 @@ def test_design_file_records_the_rectifier(design):
                              "lowpass_ripple"}
         assert rows["zero_shift"] <= rectify.ZERO_SHIFT_DESIGN_PCT
         assert design["rectifier"]["tones"][corner]["shift_v"] > 0
+
+
+def test_gain_needed_follows_the_worst_corner_in_both_orders():
+    i_k = 1e-10
+    runs = {"tt": {"shift_v": 0.030, "i7_mean_a": 9e-11}, "ss": {"shift_v": 0.020, "i7_mean_a": 6e-11}}
+    sigma = {"tt": 0.7e-3, "ss": 0.7e-3}
+    forward = rectify.gain_needed(runs, sigma, i_k, 1)
+    backward = rectify.gain_needed(dict(reversed(list(runs.items()))), sigma, i_k, 1)
+    alone = rectify.gain_needed({"ss": runs["ss"]}, sigma, i_k, 1)
+    print(f"  gain {forward} and {backward}, the weaker corner alone {alone}")
+    assert forward == backward == alone
+
+    # the gain found meets the design value and one less does not
+    def worst(total):
+        return max(rectify.zero_shift(sigma[c], r["shift_v"] * math.log1p(total * r["i7_mean_a"] / i_k)
+                                      / math.log1p(r["i7_mean_a"] / i_k)) for c, r in runs.items())
+    assert worst(forward) <= rectify.ZERO_SHIFT_DESIGN_PCT < worst(forward - 1)
+
+
+def test_gain_needed_refuses_a_corner_that_cannot_meet_it():
+    print("asking for a gain where the rest output spreads by 10 mV")
+    runs = {"ss": {"shift_v": 0.020, "i7_mean_a": 6e-11}}
+    with pytest.raises(ValueError):
+        rectify.gain_needed(runs, {"ss": 10e-3}, 1e-10, 1)

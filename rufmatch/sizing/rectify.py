@@ -245,20 +245,12 @@ def design(values, by_corner, studies, folder):
     total = gain(values)
     for attempt in range(6):
         runs = tones(values, by_corner, studies, folder / f"gain{attempt}")
-        worst = max(300 * sigma[c] / runs[c]["shift_v"] for c in runs)
+        worst = max(zero_shift(sigma[c], runs[c]["shift_v"]) for c in runs)
         print(f"rectifier: gain {total} (T8 {values['t8_units']}, MR1 {values['mr1_units']}), zero_shift "
               f"3 sigma up to {worst:.2f} %")
         if worst <= ZERO_SHIFT_DESIGN_PCT:
             break
-
-        # estimate the gain that would meet it, the shift growing as ln(1 + gain I7/I_K)
-        need = total
-        while need < 64:
-            need += 1
-            if all(300 * sigma[c] / (runs[c]["shift_v"] * math.log1p(need * runs[c]["i7_mean_a"] / i_k)
-                   / math.log1p(total * runs[c]["i7_mean_a"] / i_k)) <= ZERO_SHIFT_DESIGN_PCT for c in runs):
-                break
-        t8, mr1 = split_gain(need)
+        t8, mr1 = split_gain(gain_needed(runs, sigma, i_k, total))
         values = dict(values, t8_units=t8, mr1_units=mr1)
         total = gain(values)
     else:
@@ -266,6 +258,21 @@ def design(values, by_corner, studies, folder):
 
     record.update(n9=n9, output_sigma_v=sigma, gain=total, co_f=co, tones=runs)
     return values, record
+
+
+def zero_shift(sigma, shift):
+    """zero_shift at 3 sigma, percent, of a rest output sigma and a tone shift."""
+    return 300 * sigma / shift
+
+
+def gain_needed(runs, sigma, i_k, total, most=64):
+    """Least gain above total whose shift, growing as ln(1 + gain I7/I_K), meets the design value at every corner."""
+    for need in range(total + 1, most + 1):
+        scaled = {c: run["shift_v"] * math.log1p(need * run["i7_mean_a"] / i_k)
+                  / math.log1p(total * run["i7_mean_a"] / i_k) for c, run in runs.items()}
+        if all(zero_shift(sigma[c], scaled[c]) <= ZERO_SHIFT_DESIGN_PCT for c in runs):
+            return need
+    raise ValueError(f"no gain up to {most} brings zero_shift to {ZERO_SHIFT_DESIGN_PCT:g} %")
 
 
 def tones(values, by_corner, studies, folder):
