@@ -14,9 +14,14 @@ OVERHEAD = 15399.0 / 12938.0
 RING = 1
 
 
+def device_area(device):
+    """Gate area of one device, every unit and series segment, um2."""
+    return device["w"] * device["l"] * device["units"] * device["series"]
+
+
 def gate_area(block):
     """Gate area of every device of a block, um2."""
-    return sum(d["w"] * d["l"] * d["units"] * d["series"] for d in block["devices"])
+    return sum(device_area(d) for d in block["devices"])
 
 
 def estimate(block, side_um):

@@ -60,17 +60,6 @@ def currents(v):
                 I_K=unit * v["mpk_units"])
 
 
-FIRST_GUESS = {
-    "t5_units": 3, "t6_units": 22,
-    "t6c": {"w": 8.0, "l": 2.0},
-    "t7": {"w": 0.5, "l": 1.0}, "t8_units": 1,
-    "mr": {"w": 1.0, "l": 1.0}, "mr1_units": 1,
-    "mpk_units": 1,
-    "t9": {"w": 2.0, "l": 10.0, "series": 2}, "t9_units": 5,
-    "co_units": 58,
-}
-
-
 # Bandpass devices that bias the rectifier and lowpass: the bias diode and the cascode chain
 BIAS = ("MP0", "MP3", "MPC", "MNC", "MN2")
 
@@ -80,3 +69,14 @@ def driven(v):
     bias = [d for d in bandpass.block(v)["devices"] if d["name"] in BIAS]
     devices, caps = lowpass(v)
     return {"ports": PORTS, "devices": bias + rectifier(v) + devices, "caps": caps}
+
+
+FIRST_GUESS = {
+    "t5_units": 3, "t6_units": 22,
+    "t6c": {"w": 8.0, "l": 2.0},
+    "t7": {"w": 0.5, "l": 1.0}, "t8_units": 1,
+    "mr": {"w": 1.0, "l": 1.0}, "mr1_units": 1,
+    "mpk_units": 1,
+    "t9": {"w": 2.0, "l": 10.0, "series": 2}, "t9_units": 5,
+    "co_units": 58,
+}

@@ -7,7 +7,8 @@ import numpy as np
 
 from rufmatch.netlist import subcircuit
 from rufmatch.sizing import devices, rectifier, spice
-from rufmatch.sizing.design import TARGET_HZ, mismatch_coefficients
+from rufmatch.sizing.area import device_area
+from rufmatch.sizing.design import mismatch_coefficients
 
 # Least dead zone, in sigmas of ln(I6/I5) over mismatch
 DEAD_SIGMAS = 4.0
@@ -38,13 +39,9 @@ def device_map(values):
     return {d["name"]: d for d in rectifier.channel(values)["devices"]}
 
 
-def gate_area(device):
-    return device["w"] * device["l"] * device["units"] * device["series"]
-
-
 def threshold_sigma(device, avt):
     """Threshold sigma of a whole device, mV, from the kit's coefficient."""
-    return avt[device["model"]] / math.sqrt(gate_area(device))
+    return avt[device["model"]] / math.sqrt(device_area(device))
 
 
 def dead_zone(values, figures, avt=None):
