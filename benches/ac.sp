@@ -1,6 +1,6 @@
 * bandpass ac response
-vdd vdd 0 {vdd}
-ibias ibias 0 1n
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+ibias ibias 0 dc 1n pwl(0 0 {ramp} 1n)
 iin 0 bp dc 0 ac 1
 xdut vdd 0 ibias bp bandpass
 

@@ -1,6 +1,6 @@
 * bandpass quiescent current
-vdd vdd 0 {vdd}
-ibias ibias 0 1n
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+ibias ibias 0 dc 1n pwl(0 0 {ramp} 1n)
 xdut vdd 0 ibias bp bandpass
 
 .control

@@ -218,10 +218,11 @@ was changed as each row says.
    * - P1
      - At ss and 0 C the benches on the extracted bandpass read a point of
        ngspice's transient fallback, which is no solution of the circuit.
-     - Not built yet for the benches (order of work, step 3). The sizing
-       code's own ngspice runs refuse a run whose log shows the fallback
-       (``rufmatch/sizing/spice.py``, ``tests/test_spice.py`` on logs with and
-       without it).
+     - Repaired. Every bench powers the block up and solves by Newton from
+       there, and every run fails where its log shows the fallback. The rows
+       quiescent_current_crossings and bias_equilibrium hold all 27 crossings
+       in ``signoff run``. The case, the runs and the fix are the row F1 of
+       the next section.
    * - P2
      - A cache key that hashes the whole sample header reruns the tone for
        every sample.
@@ -245,3 +246,65 @@ was changed as each row says.
    * - P5
      - A fault planted in the sizing source is sized away by the next round.
      - Not built yet: the faults of the whole channel (order of work, step 5).
+
+The transient fallback
+----------------------
+
+This row records the case of P1 on the bandpass of the sizing study, the runs
+that showed it, and the repair. Each command runs from the project's root after
+``make``. The old benches are those of commit 107975e (``git show
+107975e:benches/op.sp``), and their runs need the ``[spice]`` table of
+``signoff/channel.toml`` taken out, because that table now turns the fallback
+into an ngspice error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - id
+     - case
+     - runs
+     - fix
+   * - F1
+     - ngspice's gmin and source stepping fail on the extracted bandpass at
+       some crossings. ngspice then takes the last point of a 10 us transient
+       from zero as the operating point, and prints only a note (Transient op
+       started). That point is no solution. signoff counts such a run as a
+       good one, so a bench prints a figure of a snapshot. The plan met the
+       case at ss and 0 C with the first bandpass (2342 nA).
+     - The old op bench, a plain ``op``, at the 27 crossings
+       (``signoff sim signoff/channel.toml op --samples 0 --at
+       temp=0,27,70 --at vdd=1.08,1.2,1.32``) fell back at ss, 27 C, 1.32 V
+       (2336.4 nA, bp at 3.1 mV) and at ff, 0 C, 1.32 V (2265.1 nA). Of the
+       other 25, 23 needed gmin stepping and one source stepping. The old ac
+       bench found no peak at the same two crossings. Ramping every source
+       from zero by source stepping alone failed at 11 crossings, because
+       the ideal bias source drives the bias node below ground at a few
+       millivolts of supply. Newton iteration from zero fails everywhere,
+       because the bias node sees 1 nA into an off diode.
+     - ``benches/powerup.py`` runs every bench. It ramps supply and bias
+       together over 1 ms in a 10 ms transient from all nodes at zero (Gear,
+       because the trapezoidal rule stalled on the bias node at ss, 0 C,
+       1.08 V), sets every node to the transient's end by ``.nodeset``, and
+       solves the bench's analysis by Newton iteration alone (``optran 1 0 0
+       0 10u 0``) at reltol 1e-5. A point that Newton does not reach from
+       there voids the run. ``rufmatch/checks/fallback.py`` fails a run whose
+       log shows the fallback or that is missing or garbled, and the sizing
+       runs and signoff's own deck runs carry ``optran 1 1 1 0 10u 0``.
+       The same op command at the 27 crossings solves every one (iq 4.8924 nA
+       to 4.8985 nA, bias diode 0.99971 nA to 1.00000 nA), and so does the ac
+       bench (``signoff sim signoff/channel.toml ac --samples 0 --at
+       temp=0,27,70 --at vdd=1.08,1.2,1.32``, f0 830.8 Hz at ss, 70 C to
+       1268.7 Hz at ff, 0 C). Start-up transients at ss, 0 C, 1.32 V with
+       supply ramps of 1 us, 100 us and 10 ms, and the bias rising with the
+       supply and ahead of it (over a tenth of the ramp), all end within
+       0.03 % of the solved current and 0.1 mV of its bp after 20 ms
+       (``tests/after_signoff/test_powerup_extracted.py``, which also solves
+       ss with bcs caps at 0 C, 1.2 V and 1.32 V).
+
+At ngspice's default reltol of 1e-3 the solved point depended on where Newton
+started. The ss centre frequency read 958.2 Hz from the ramp and 950.7 Hz from
+the ladder, and at reltol 1e-4 or less both read 949.9 Hz. The benches
+therefore solve at reltol 1e-5, abstol 1 fA and vntol 10 nV, and the sign-off
+figures of the repair differ from those before it by up to 0.1 % in Q and
+0.3 % in f0. The sizing study's runs keep ngspice's default tolerances.

@@ -112,10 +112,10 @@ sigma within a factor of 1.5 of the 40-sample sigma at every corner.
 
 .. include:: generated/sizing_cell.rst
 
-The sign-off run of this revision gave 0.135 dB, 0.300 dB and 0.501 dB at tt, ss
-and ff. Note how much the tt figure depends on where the peak falls. With f0 at
-1026 Hz the first bandpass measured 0.074 dB, and this one, with f0 at 1047 Hz,
-measures 0.135 dB.
+The sign-off run of the operating-point repair gave 0.129 dB, 0.300 dB and
+0.503 dB at tt, ss and ff. Note how much the tt figure depends on where the peak
+falls. With f0 at 1026 Hz the first bandpass measured 0.074 dB, and this one,
+with f0 at 1044 Hz, measures 0.129 dB.
 
 Rectifier and lowpass
 ---------------------

@@ -1,27 +1,19 @@
 """ngspice runs"""
+from pathlib import Path
+
 import pytest
 
 from rufmatch.sizing import spice
 
-FALLBACK = """Note: Starting dynamic gmin stepping
-Warning: Dynamic gmin stepping failed
-Note: Starting source stepping
-Warning: source stepping failed
-Note: Transient op started
-Note: Transient op finished successfully
-"""
-
-SOLVED = """Note: Starting dynamic gmin stepping
-Note: Dynamic gmin stepping completed
-"""
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_fallback_is_found_in_a_log():
-    print("reading a log with the transient fallback and one without it")
-    assert spice.fell_back(FALLBACK)
-    assert spice.fell_back(FALLBACK.upper())
-    assert not spice.fell_back(SOLVED)
-    assert not spice.fell_back("")
+def test_run_refuses_a_deck_without_an_operating_point(run_folder):
+    print("running a current source into a capacitor, which ngspice would otherwise solve by a transient")
+    with pytest.raises(spice.SpiceError):
+        spice.run((CASES / "needs_fallback.sp").read_text(), run_folder, "fallback")
+    log = (run_folder / "fallback.out").read_text()
+    assert "Transient op started" not in log
 
 
 def test_run_refuses_an_error_line(run_folder):

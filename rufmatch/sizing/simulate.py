@@ -2,6 +2,7 @@
 from pathlib import Path
 
 from rufmatch.netlist import subcircuit
+from rufmatch.powerup import RAMP_S
 from rufmatch.sizing import spice
 
 
@@ -11,7 +12,8 @@ def bench_deck(block, name, bench, corner="tt", temp=27, vdd=1.2, extra=""):
     if not lines or not lines[0].startswith("*"):
         raise ValueError(f"{bench} has no title line")
     body = "\n".join(lines[1:]).replace("{vdd}", f"{vdd}")
-    return lines[0] + "\n" + spice.header(corner, temp) + subcircuit(name, block) + extra + body + "\n"
+    head = spice.header(corner, temp) + f".param ramp={RAMP_S:g}\n"
+    return lines[0] + "\n" + head + subcircuit(name, block) + extra + body + "\n"
 
 
 def run_bench(block, name, bench, folder, corner="tt", temp=27, vdd=1.2, extra=""):

@@ -6,6 +6,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from rufmatch.checks.fallback import FallbackError, check_log
+
 KIT = "ihp-sg13g2"
 
 # Corners of the specification: MOS process and MIM corner
@@ -22,13 +24,8 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed or printed no figures."""
 
 
-# ngspice's line when gmin and source stepping fail and it takes a short transient's last point instead
-FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
-
-
-def fell_back(text):
-    """True when a run's output shows the transient operating point fallback."""
-    return bool(FALLBACK.search(text))
+# Switch off the transient stand-in, so that an operating point that does not solve is an error
+NO_FALLBACK = "optran 1 1 1 0 10u 0"
 
 
 def kit_root():
@@ -71,7 +68,7 @@ def run(deck, folder, name="run"):
     init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copyfile(init, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
+        handle.write(f"\nset num_threads=1\n{NO_FALLBACK}\n")
     (folder / f"{name}.sp").write_text(deck)
 
     # run ngspice
@@ -83,8 +80,10 @@ def run(deck, folder, name="run"):
         raise SpiceError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
 
     # refuse an operating point that is a transient snapshot, not a solution
-    if fell_back(result.stdout + result.stderr):
-        raise SpiceError(f"ngspice fell back to a transient operating point in {folder / name}.sp")
+    try:
+        check_log(result.stdout + result.stderr, f"{folder / name}.sp")
+    except FallbackError as error:
+        raise SpiceError(str(error)) from None
     for line in (result.stdout + result.stderr).splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "gmin" not in line:
             raise SpiceError(f"ngspice reported an error in {folder / name}.sp: {line.strip()}")

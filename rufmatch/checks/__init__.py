@@ -1,0 +1,1 @@
+"""Checks of built views and simulation runs."""

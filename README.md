@@ -39,6 +39,15 @@ extra of `pyproject.toml`), and `make doc-tables` writes the tables of
 that failed is on the pending list, which `make check` prints. Nothing is signed
 off while `signoff/pending` holds a row.
 
+Every bench powers its block up before the analysis. `benches/powerup.py` runs
+the bench deck as a 10 ms transient from all nodes at zero, with supply and bias
+rising together over 1 ms, sets every node to the end of that transient, and
+then solves the bench's own analysis by plain Newton iteration at reltol 1e-5.
+ngspice's fallback, which takes the last point of a 10 us transient as the
+operating point when gmin and source stepping fail, is switched off in every
+run, and a run whose log shows it fails. `doc/design_review.rst` (P1) gives the
+case and the runs.
+
 The specification is in `signoff/channel.limits.toml` and
 `signoff/buffer.limits.toml`, copies of the locked files that the project never
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
@@ -48,18 +57,21 @@ and faults.
 
 The bandpass is laid out, and the rows it can hold are met on its extracted
 netlist. The channel is not signed off while the pending list holds rows. The
-figures below are from `signoff run signoff/channel.toml` of the sizing-study
-issue, on the bandpass cell alone. The quiescent_current row is measured on the
+figures below are from `signoff run signoff/channel.toml` of the operating-point
+repair, on the bandpass cell alone. The quiescent_current row is measured on the
 bandpass until the rectifier and lowpass join it, so it holds only part of the
-channel's current. The zero_shift and area rows need the whole channel and stay
-on the pending list.
+channel's current. Two rows of the project's own hold the quiescent current and
+the bias diode's current at all 27 crossings of tt, ss and ff with 0 C, 27 C and
+70 C and 1.08 V, 1.2 V and 1.32 V (4.892 nA to 4.899 nA, and 0.9997 nA to
+1.0000 nA). The zero_shift and area rows need the whole channel and stay on the
+pending list.
 
 | row | tt | ss | ff |
 |---|---|---|---|
-| centre_frequency (Hz) | 1046.7 | 950.7 | 1159.2 |
-| q | 5.392 | 5.337 | 5.423 |
-| gain_sigma (dB, 40 samples) | 0.135 | 0.300 | 0.501 |
-| quiescent_current (nA, bandpass only) | 4.90 | 4.89 | 4.90 |
+| centre_frequency (Hz) | 1044.2 | 949.9 | 1158.3 |
+| q | 5.387 | 5.337 | 5.424 |
+| gain_sigma (dB, 40 samples) | 0.129 | 0.300 | 0.503 |
+| quiescent_current (nA, bandpass only) | 4.895 | 4.894 | 4.896 |
 
 The sizing study predicts the whole channel at 6.99 nA, a zero_shift of 4.8 %
 at 3 sigma at ss (3.9 % at tt, 3.4 % at ff) and about 28000 um2, and it finds
@@ -74,10 +86,11 @@ review of that change.
 
 | folder | content |
 |---|---|
-| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement, router, netlist writer |
+| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement, router, netlist writer, power-up of a bench |
+| `rufmatch/checks/` | checks of simulation runs (the transient fallback) |
 | `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
 | `blocks/` | one file a block: its schematic and its layout |
-| `benches/` | ngspice benches that `signoff` runs on the extracted netlist |
+| `benches/` | ngspice benches that `signoff` runs on the extracted netlist, and the power-up driver that runs them |
 | `scripts/` | entry points for the netlist writer and for KLayout |
 | `doc/` | the sizing guide with its generated tables and figures, the design review table and changes to the plan |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
