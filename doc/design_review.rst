@@ -276,12 +276,13 @@ into an ngspice error.
        (``signoff sim signoff/channel.toml op --samples 0 --at
        temp=0,27,70 --at vdd=1.08,1.2,1.32``) fell back at ss, 27 C, 1.32 V
        (2336.4 nA, bp at 3.1 mV) and at ff, 0 C, 1.32 V (2265.1 nA). Of the
-       other 25, 23 needed gmin stepping and one source stepping. The old ac
+       other 25, 24 needed gmin stepping and one source stepping. The old ac
        bench found no peak at the same two crossings. Ramping every source
        from zero by source stepping alone failed at 11 crossings, because
        the ideal bias source drives the bias node below ground at a few
-       millivolts of supply. Newton iteration from zero fails everywhere,
-       because the bias node sees 1 nA into an off diode.
+       millivolts of supply. Newton iteration from zero failed at ss, 0 C,
+       1.2 V, the one crossing where it was tried, because the bias node sees
+       1 nA into an off diode.
      - ``benches/powerup.py`` runs every bench. It ramps supply and bias
        together over 1 ms in a 10 ms transient from all nodes at zero (Gear,
        because the trapezoidal rule stalled on the bias node at ss, 0 C,
@@ -298,7 +299,7 @@ into an ngspice error.
        1268.7 Hz at ff, 0 C). Start-up transients at ss, 0 C, 1.32 V with
        supply ramps of 1 us, 100 us and 10 ms, and the bias rising with the
        supply and ahead of it (over a tenth of the ramp), all end within
-       0.03 % of the solved current and 0.1 mV of its bp after 20 ms
+       0.03 % of the solved current and 0.1 mV of its bp 20 ms after the ramp
        (``tests/after_signoff/test_powerup_extracted.py``, which also solves
        ss with bcs caps at 0 C, 1.2 V and 1.32 V).
 
