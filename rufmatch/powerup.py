@@ -1,11 +1,9 @@
 """Power-up before an analysis"""
-import os
 import re
-import subprocess
 from pathlib import Path
 
-from rufmatch.checks.fallback import FallbackError, check_log
-from rufmatch.sizing.spice import FIGURE, kit_root
+from rufmatch.sizing import spice
+from rufmatch.sizing.spice import FIGURE, SpiceError
 
 # Supply and bias ramp, the end of the ramp run and its longest step
 RAMP_S = 1e-3
@@ -54,31 +52,16 @@ def split_deck(text):
 
 
 def write_init(folder, lines=(NEWTON_ONLY,)):
-    """The kit's init file beside the decks, on one thread, with the given lines."""
-    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    extra = ["set num_threads=1", "set numdgt=10", *lines]
-    (Path(folder) / ".spiceinit").write_text(init + "\n" + "\n".join(extra) + "\n")
+    """The kit's init file beside the decks, printing ten digits, with the given lines."""
+    spice.write_init(folder, ["set numdgt=10", *lines])
 
 
 def run(deck, folder, name):
     """Run one deck in batch mode and return its output; refuse errors and the fallback."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=1800)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0:
-        raise PowerUpError(f"ngspice failed on {name}.sp (exit {result.returncode})")
-    for line in text.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE):
-            raise PowerUpError(f"ngspice reported an error in {name}.sp: {line.strip()}")
     try:
-        check_log(text, f"{name}.sp")
-    except FallbackError as error:
+        return spice.execute(deck, folder, name, timeout=1800)
+    except SpiceError as error:
         raise PowerUpError(str(error)) from None
-    return result.stdout
 
 
 def ramp_deck(title, includes, circuit, ramp=RAMP_S, stop=STOP_S, step=STEP_S):

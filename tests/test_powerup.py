@@ -1,4 +1,7 @@
 """Power-up by a ramp, then Newton from its end"""
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -130,14 +133,11 @@ def test_a_bench_without_an_operating_point_fails(tmp_path):
         powerup.solve(CASES / "no_solution_bench.sp", header(tmp_path), CASES / "diode_cell.spice",
                       tmp_path / "ramp", "biascell")
     print(f"  {error.value}")
-    assert "Transient op started" not in (tmp_path / "ramp" / "solve.log").read_text()
+    assert "Transient op started" not in (tmp_path / "ramp" / "solve.out").read_text()
 
 
 def driver(folder, **env):
     """Run benches/powerup.py on the diode bench with the given signoff variables."""
-    import os
-    import subprocess
-    import sys
     variables = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     variables.update({k: str(v) for k, v in env.items()})
     return subprocess.run([sys.executable, str(ROOT / "benches" / "powerup.py"), str(CASES / "diode_bench.sp"),

@@ -1,7 +1,6 @@
 """ngspice runs on the kit's models"""
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -59,22 +58,22 @@ def header(corner="tt", temp=27, models=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run"):
-    """Run one deck in batch mode in its own folder and return the printed figures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def write_init(folder, lines=()):
+    """The kit's init file beside the decks, on one thread, with the given lines."""
+    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (Path(folder) / ".spiceinit").write_text(init + "\n" + "\n".join(["set num_threads=1", *lines]) + "\n")
 
-    # copy the kit's init file beside the deck, on one thread
-    init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copyfile(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write(f"\nset num_threads=1\n{NO_FALLBACK}\n")
+
+def execute(deck, folder, name, timeout=600):
+    """Run one deck in batch mode beside its init file and return ngspice's standard output.
+    Refuse a failed run, an error line and the transient fallback."""
+    folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
 
     # run ngspice
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True, timeout=timeout)
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
@@ -87,10 +86,19 @@ def run(deck, folder, name="run"):
     for line in (result.stdout + result.stderr).splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "gmin" not in line:
             raise SpiceError(f"ngspice reported an error in {folder / name}.sp: {line.strip()}")
+    return result.stdout
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode in its own folder and return the printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_init(folder, [NO_FALLBACK])
+    output = execute(deck, folder, name)
 
     # collect the figures
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
