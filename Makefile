@@ -5,10 +5,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DESIGN := build/sizing/channel.json
-BLOCKS := bandpass
+BLOCKS := bandpass input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 
-.PHONY: all check test signoff pending clean portraits doc-tables
+.PHONY: all check test signoff centroid gradient pending clean portraits doc-tables
 
 all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
 
@@ -45,24 +45,43 @@ test: all
 
 signoff: all
 	signoff run signoff/channel.toml
+	signoff run signoff/buffer.toml
+
+# hold the matched groups of every built cell to one centroid
+centroid: all
+	$(PY) -m rufmatch.checks.centroid --design $(DESIGN) $(BLOCKS)
+
+# give the input pair a linear threshold gradient along x and y
+gradient: all
+	$(PY) -m rufmatch.checks.gradient --design $(DESIGN) input_pair
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# run the tests, sign off, read the sign-off run, then print what is open
+# run the tests and the matching checks, sign off both configurations, read the sign-off run, then print what is open
 check: all
 	@start=$$(date +%s); \
 	$(PY) -m pytest -q --ignore=tests/after_signoff tests; tests=$$?; \
 	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); \
+	$(MAKE) --no-print-directory centroid; centroid=$$?; \
+	echo "time: centroid $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory gradient; gradient=$$?; \
+	echo "time: gradient $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
 	signoff run signoff/channel.toml; verdict=$$?; \
 	echo "time: signoff run channel $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	signoff run signoff/buffer.toml; buffer=$$?; \
+	echo "time: signoff run buffer $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); \
 	$(PY) -m pytest -q tests/after_signoff; after=$$?; \
 	echo "time: pytest after sign-off $$(( $$(date +%s) - start )) s"; \
 	$(MAKE) --no-print-directory pending; \
-	test $$tests -eq 0 && test $$verdict -eq 0 && test $$after -eq 0
+	test $$tests -eq 0 && test $$centroid -eq 0 && test $$gradient -eq 0 && \
+	test $$verdict -eq 0 && test $$buffer -eq 0 && test $$after -eq 0
 
 clean:
 	rm -rf build

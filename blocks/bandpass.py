@@ -1,4 +1,5 @@
 """Bandpass section"""
+import math
 
 # Space between the NMOS ring and a cap array set beside the devices, in nm
 ARRAY_GAP = 2000
@@ -64,8 +65,12 @@ def _draw(design, caps, row_width):
     vdd, vss = bulks["pmos"].pop(), bulks["nmos"].pop()
 
     # build the rows in their rings
-    upper = Region("pmos", "ntap", vdd, _rows(layout_, pmos, vdd, "bottom", row_width), outside="bottom")
-    lower = Region("nmos", "ptap", vss, _rows(layout_, nmos, vss, "top", row_width), outside="top")
+    matched = block["matched"]
+    _check_matched(matched, devices)
+    rows, held = _rows(layout_, pmos, vdd, "bottom", row_width, matched)
+    upper = Region("pmos", "ntap", vdd, rows, "bottom", held)
+    rows, held = _rows(layout_, nmos, vss, "top", row_width, matched)
+    lower = Region("nmos", "ptap", vss, rows, "top", held)
 
     # collect the nets of every channel
     upper_nets, lower_nets = upper.gap_nets(), lower.gap_nets()
@@ -171,50 +176,86 @@ def _draw(design, caps, row_width):
         x = min(xs) if xs else spines[port]
         sketch.label("Metal3", port, db.Box(x - 150, y - 150, x + 450, y + 150))
 
+    # check that the units of each matched group share one centroid
+    _check_centroids(matched, [label for region in (upper, lower) for label in region.labels()])
+
     # write the shapes into the cell
     sketch.emit(top_cell)
     return layout_, top_cell, top_cell.bbox().area()
 
 
-def _rows(layout_, devices, rail, drain_side, row_width):
-    """Built MosRows: each mirror too long for one row spread over several, the other groups packed
-    first-fit into rows of about row_width."""
-    from rufmatch.primitives.current_mirror import GROUP_GAP, HV_MODELS, MosRow, mirror_group
+def mirror_rows(ratio, odd):
+    """Rows for a mirror ratio times as long as a row: the nearest count, the nearest odd count (ties to more
+    rows) when odd, and at least one."""
+    if odd:
+        return 2 * math.floor(max(ratio - 1, 0) / 2 + 0.5) + 1
+    return max(1, round(ratio))
+
+
+def _rows(layout_, devices, rail, drain_side, row_width, matched=()):
+    """Built MosRows and the lists of gaps to hold at one height. A mirror too long for one row spreads over
+    consecutive rows, first in each, and the gaps between those rows are held at one height so that its rows
+    sit at one pitch. A matched mirror takes an odd number of rows when one of its counts is odd. The other
+    groups are packed first-fit into rows of about row_width, beside a mirror part only where they leave the
+    row's height and gate line unchanged."""
+    from rufmatch.primitives.current_mirror import GROUP_GAP, HV_MODELS, mirror_group
 
     groups = {}
     for device in devices:
         groups.setdefault(device["group"], []).append(device)
+    exact_names = {name for names in matched for name in names}
 
     def width(parts):
-        trial = MosRow("trial", drain_side, rail)
-        for group in parts:
-            trial.add(group)
-        return trial.build().box.width()
+        return _row("trial", parts, drain_side, rail).box.width()
+
+    def profile(parts):
+        trial = _row("trial", parts, drain_side, rail)
+        return trial.box.top, trial.box.bottom, tuple(slot.y for slot in parts[0].slots)
 
     # split long mirrors into rows of their own
-    items = []
+    items, spreads = [], []
     for name, members in groups.items():
         dummies = 1 if len(members) > 1 else 0
-        whole = mirror_group(layout_, name, members, drain_side, dummies, rail)
-        count = max(1, round(width(whole) / row_width)) if len(members) > 1 else 1
+        hv = members[0]["model"] in HV_MODELS
+        exact = len(members) > 1 and all(device["name"] in exact_names for device in members)
+        whole = mirror_group(layout_, name, members, drain_side, dummies, rail, exact=exact)
+        odd = exact and any(device["units"] % 2 for device in members)
+        count = mirror_rows(width(whole) / row_width, odd) if len(members) > 1 else 1
         if count == 1:
-            items.append((width(whole), members[0]["model"] in HV_MODELS, whole))
+            items.append((width(whole), hv, whole))
             continue
-        for part in mirror_group(layout_, name, members, drain_side, dummies, rail, rows=count):
-            items.append((width([part]), members[0]["model"] in HV_MODELS, [part]))
+        parts = mirror_group(layout_, name, members, drain_side, dummies, rail, rows=count, exact=exact)
+        spreads.append([(hv, part) for part in parts])
+
+    # open the rows of each spread mirror, its part first
+    bins, held = [], []
+    for parts in spreads:
+        held.append(list(range(len(bins) + 1, len(bins) + len(parts))))
+        for hv, part in parts:
+            bins.append({"size": width([part]), "head": (hv, part), "parts": [], "profile": profile([part])})
+
+    def ordered(entry, extra=()):
+        parts = entry["parts"] + list(extra)
+        if entry["head"] is None:
+            return [part for hv, part in sorted(parts, key=lambda p: not p[0])]
+        head_hv, head = entry["head"]
+        return [head] + [part for hv, part in sorted(parts, key=lambda p: p[0] != head_hv)]
 
     # pack the items, widest first
-    bins = []
     for size, hv, parts in sorted(items, key=lambda item: (-item[0], not item[1])):
+        extra = [(hv, part) for part in parts]
         for entry in bins:
-            if entry[0] + GROUP_GAP + size <= max(row_width, size):
-                entry[0] += GROUP_GAP + size
-                entry[1] += [(hv, part) for part in parts]
-                break
+            if entry["size"] + GROUP_GAP + size > max(row_width, size):
+                continue
+            if entry["head"] is not None and profile(ordered(entry, extra)) != entry["profile"]:
+                continue
+            entry["size"] += GROUP_GAP + size
+            entry["parts"] += extra
+            break
         else:
-            bins.append([size, [(hv, part) for part in parts]])
-    return [_row(f"row {i + 1}", [part for hv, part in sorted(parts, key=lambda p: not p[0])], drain_side, rail)
-            for i, (_, parts) in enumerate(bins)]
+            bins.append({"size": size, "head": None, "parts": extra, "profile": None})
+    rows = [_row(f"row {i + 1}", ordered(entry), drain_side, rail) for i, entry in enumerate(bins)]
+    return rows, held
 
 
 def _row(name, groups, drain_side, rail):
@@ -224,6 +265,39 @@ def _row(name, groups, drain_side, rail):
     for group in groups:
         row.add(group)
     return row.build()
+
+
+def _check_matched(matched, devices):
+    """Each matched group must be a whole layout group, which is what the exact mirror pattern places."""
+    group_of = {device["name"]: device["group"] for device in devices}
+    for names in matched:
+        missing = [name for name in names if name not in group_of]
+        if missing:
+            raise ValueError(f"matched group {names}: no devices {missing}")
+        groups = {group_of[name] for name in names}
+        members = {device["name"] for device in devices if device["group"] in groups}
+        if len(groups) != 1 or members != set(names):
+            raise ValueError(f"matched group {names} is not one whole layout group: {sorted(members)}")
+
+
+def _check_centroids(matched, labels):
+    """Raise unless the label points of the devices of each matched group have one centroid, in exact integers."""
+    for names in matched:
+        sums = {name: [0, 0, 0] for name in names}
+        for device, x, y in labels:
+            if device in sums:
+                sums[device][0] += x
+                sums[device][1] += y
+                sums[device][2] += 1
+        empty = [name for name, (_, _, n) in sums.items() if not n]
+        if empty:
+            raise ValueError(f"matched group {names}: no units of {empty}")
+        first = names[0]
+        for name in names:
+            (x1, y1, n1), (x2, y2, n2) = sums[first], sums[name]
+            if x1 * n2 != x2 * n1 or y1 * n2 != y2 * n1:
+                raise ValueError(f"matched group {names}: {name} has centroid ({x2 / n2:.1f}, {y2 / n2:.1f}) nm, "
+                                 f"{first} ({x1 / n1:.1f}, {y1 / n1:.1f}) nm")
 
 
 def _cap_nets(caps):

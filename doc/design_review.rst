@@ -121,10 +121,18 @@ Second review of the plan
    * - S3
      - The centroid check trusts labels, so units labelled ABBA but wired ABAB
        pass.
-     - Not built yet. The rule is on the pending list under the centroid
-       check: identify each unit's device from the nets of its terminals in
-       the built layout, fail where the label disagrees, and test it with
-       correct labels and swapped wiring.
+     - The centroid check (``rufmatch/checks/centroid.py``) extracts the nets
+       of the built GDS itself, joins series segments into chains, and sorts
+       the units into devices by the nets of their gate and chain ends. Every
+       unit of one wired device must carry the same label, each label one
+       wired device, and one mapping of the schematic's nets onto the layout's
+       must hold for all devices and port labels at once. The case is
+       ``test_abba_labels_on_abab_wiring_fail`` in ``tests/test_centroid.py``
+       (ABBA labels on ABAB wiring fail), beside
+       ``test_swapped_labels_in_the_built_bandpass_fail`` (one MP1 and one MP2
+       label swapped in a copy of the built bandpass fail). ``make check``
+       runs the check on every built cell, and the interdigitated_pair fault
+       of ``signoff/buffer.toml`` holds it in ``signoff run``.
 
 Review of the changes to the plan
 ---------------------------------

@@ -67,7 +67,7 @@ swings in the table above. ``tests/test_dynamics.py`` runs the same tone
 through an ngspice transient of the bandpass schematic at tt and holds both
 swings of the integration within 10 % of it. Both sides see the bandpass cell
 with the wiring allowance of the design file, and the run of this revision gave
-+10.62 mV and -14.62 mV in ngspice against +10.53 mV and -14.77 mV integrated. The rectifier study below is driven by this
++10.55 mV and -14.50 mV in ngspice against +10.47 mV and -14.65 mV integrated. The rectifier study below is driven by this
 compressed period, never by the linear amplitude.
 
 Currents and capacitors
@@ -112,10 +112,10 @@ sigma within a factor of 1.5 of the 40-sample sigma at every corner.
 
 .. include:: generated/sizing_cell.rst
 
-The sign-off run of the operating-point repair gave 0.129 dB, 0.300 dB and
-0.503 dB at tt, ss and ff. Note how much the tt figure depends on where the peak
-falls. With f0 at 1026 Hz the first bandpass measured 0.074 dB, and this one,
-with f0 at 1044 Hz, measures 0.129 dB.
+The sign-off run of the matching proof (the mended PMOS mirror) gave 0.121 dB,
+0.320 dB and 0.536 dB at tt, ss and ff. Note how much the tt figure depends on
+where the peak falls. With f0 at 1026 Hz the first bandpass measured 0.074 dB,
+and this one, with f0 at 1040 Hz, measures 0.121 dB.
 
 Rectifier and lowpass
 ---------------------
@@ -156,7 +156,7 @@ measures the mean of I7 and the output. T7, T8 and the turn-round mirror are
 small (0.5 um / 1 um and 1 um / 1 um), so the transient mean stays within 6 % of
 the quasi-static one. ``tests/test_rectify.py`` drives the same schematic at
 10 Hz with the full-scale swing, where both means must agree, and holds them
-within 25 % (the run of this revision gave 99.4 pA and 100.0 pA).
+within 25 % (the run of this revision gave 97.8 pA and 98.5 pA).
 
 Output, gain and cutoff
 ~~~~~~~~~~~~~~~~~~~~~~~

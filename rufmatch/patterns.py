@@ -218,3 +218,158 @@ def untied(grid, dummy=DUMMY):
                 reached.append(cell)
     return sorted(places - seen)
 
+
+def _offsets(rows, columns):
+    """Places as doubled offsets from the array centre, so that every centroid sum is an integer."""
+    return [(2 * r - (rows - 1), 2 * c - (columns - 1)) for r in range(rows) for c in range(columns)]
+
+
+def _negated(cell):
+    return (-cell[0], -cell[1])
+
+
+def _triple(free, taken):
+    """Three free places off the centre whose offsets add up to zero, their mirror places free too, chosen to lie
+    far from each other and from the taken places; None when there is none."""
+    pool = sorted(free)
+    best = None
+    for i, p in enumerate(pool):
+        for q in pool[i + 1:]:
+            s = (-p[0] - q[0], -p[1] - q[1])
+            if s not in free or s in (p, q) or (0, 0) in (p, q, s):
+                continue
+            points = [p, q, s, _negated(p), _negated(q), _negated(s)]
+            if len(set(points)) < 6 or any(point not in free for point in points):
+                continue
+
+            # score by the closest two of the new and the taken places
+            others = points + list(taken)
+            gap = min((a[0] - b[0]) ** 2 + (a[1] - b[1]) ** 2
+                      for k, a in enumerate(points) for b in others[k + 1:])
+            if best is None or gap > best[0]:
+                best = (gap, [p, q, s])
+    return None if best is None else best[1]
+
+
+def _swap(grid, a, b):
+    """Swap the names of two point-symmetric pairs of places."""
+    grid[a], grid[b] = grid[b], grid[a]
+    grid[_negated(a)], grid[_negated(b)] = grid[a], grid[b]
+
+
+def _clumping(grid, names, rows, columns):
+    """Squared departure of each name's units per row and per column from an even share, plus the number of
+    side-by-side neighbours of one name, in units."""
+    cost = 0.0
+    for name in names:
+        spots = [cell for cell, item in grid.items() if item == name]
+        share_row, share_column = len(spots) / rows, len(spots) / columns
+        per_row, per_column = {}, {}
+        for r, c in spots:
+            per_row[r] = per_row.get(r, 0) + 1
+            per_column[c] = per_column.get(c, 0) + 1
+        cost += sum((per_row.get(2 * r - (rows - 1), 0) - share_row) ** 2 for r in range(rows))
+        cost += sum((per_column.get(2 * c - (columns - 1), 0) - share_column) ** 2 for c in range(columns))
+        spotted = set(spots)
+        cost += sum((r + 2, c) in spotted for r, c in spots) + sum((r, c + 2) in spotted for r, c in spots)
+    return round(cost, 9)
+
+
+def exact_centroid_2d(counts, rows, columns, dummy=DUMMY):
+    """A rows x columns array of names in which every name's row sum and column sum lie exactly on the array
+    centre; spare places are dummies. Pairs of units sit point-symmetric about the centre, one odd name takes
+    the centre place and each further two odd names take a triple of places and its mirror image."""
+    counts = {name: int(n) for name, n in counts.items() if int(n) > 0}
+    if rows < 1 or columns < 1:
+        raise ValueError(f"no array of {rows} x {columns}")
+    if dummy in counts:
+        raise ValueError(f"name {dummy!r} is the dummy")
+    places = rows * columns
+    if sum(counts.values()) > places:
+        raise ValueError(f"{sum(counts.values())} units do not fit in {rows} x {columns}")
+    odd = sorted((name for name, n in counts.items() if n % 2), key=lambda name: (-counts[name], name))
+    if odd and (rows % 2 == 0 or columns % 2 == 0):
+        raise ValueError(f"odd counts of {odd} need an odd number of rows and of columns, not {rows} x {columns}")
+
+    # count the spare places as one more name that needs no balance
+    left = dict(counts)
+    spare = places - sum(counts.values())
+    if spare:
+        left[dummy] = spare
+        if spare % 2:
+            odd.append(dummy)
+    free = set(_offsets(rows, columns))
+    grid = {}
+
+    # give the centre to a lone unit, else to the largest odd name
+    if places % 2:
+        lone = [name for name in odd if left[name] == 1]
+        if len(lone) > 1:
+            raise ValueError(f"single units of {lone} cannot all sit on the centre")
+        centre = lone[0] if lone else odd[0]
+        odd.remove(centre)
+        grid[(0, 0)] = centre
+        free.discard((0, 0))
+        left[centre] -= 1
+
+    # give each two further odd names a triple and its mirror
+    for first, second in zip(odd[::2], odd[1::2]):
+        if min(left[first], left[second]) < 3:
+            raise ValueError(f"{first} and {second} need three units each for a balanced triple")
+        triple = _triple(free, grid)
+        if triple is None:
+            raise ValueError(f"no balanced triple is free for {first} and {second} in {rows} x {columns}")
+        for point in triple:
+            grid[point], grid[_negated(point)] = first, second
+            free -= {point, _negated(point)}
+        left[first] -= 3
+        left[second] -= 3
+
+    # deal the dummy pairs to the row ends, then the other pairs in raster order over one half
+    half = sorted(cell for cell in free if cell > _negated(cell))
+    pairs = {name: n // 2 for name, n in left.items() if n // 2}
+    ends = sorted(half, key=lambda cell: (-abs(cell[1]), -abs(cell[0]), cell))[:pairs.pop(dummy, 0)]
+    rest = [cell for cell in half if cell not in ends]
+    order = [dummy] * len(ends) + (_spread(pairs, len(rest)) if pairs else [])
+    for cell, name in zip(ends + rest, order):
+        grid[cell] = grid[_negated(cell)] = name
+
+    # swap pairs while the names spread more evenly over rows and columns
+    names = [name for name in counts]
+    best = _clumping(grid, names, rows, columns)
+    improved = True
+    while improved:
+        improved = False
+        for i, a in enumerate(rest):
+            for b in rest[i + 1:]:
+                if grid[a] == grid[b]:
+                    continue
+                _swap(grid, a, b)
+                cost = _clumping(grid, names, rows, columns)
+                if cost < best:
+                    best, improved = cost, True
+                else:
+                    _swap(grid, a, b)
+
+    # check every sum in integers
+    array = [[grid[(2 * r - (rows - 1), 2 * c - (columns - 1))] for c in range(columns)] for r in range(rows)]
+    for name, n in counts.items():
+        spots = [cell for cell, item in grid.items() if item == name]
+        if len(spots) != n or sum(r for r, _ in spots) or sum(c for _, c in spots):
+            raise ValueError(f"{name}: centroid off the centre of {rows} x {columns}")
+    return array
+
+
+def exact_shape(counts, rows, spare=None):
+    """Columns of the narrowest array of rows that exact_centroid_2d can fill with counts, at most spare places
+    beyond the units (rows + 1 unless given); raises ValueError where none is found."""
+    total = sum(int(n) for n in counts.values())
+    spare = rows + 1 if spare is None else spare
+    first = max(1, -(-total // rows))
+    for columns in range(first, (total + spare) // rows + 1):
+        try:
+            exact_centroid_2d(counts, rows, columns)
+        except ValueError:
+            continue
+        return columns
+    raise ValueError(f"no exact array of {rows} rows holds {dict(counts)} with at most {spare} spare places")

@@ -10,15 +10,24 @@ SPINE_GAP = 1200
 class Region:
     """Rows stacked top to bottom inside one tap ring, left-aligned. Between two rows, and between the ring
     and the first or last row, lies a channel when the facing edges have pins; where they have none the
-    rows abut. Pins on the edge toward outside cross the ring into a channel beyond it."""
+    rows abut. Pins on the edge toward outside cross the ring into a channel beyond it. Each list in held
+    names inner gaps that take the height of the tallest of them, with empty tracks on the side of fewer pins."""
 
-    def __init__(self, name, kind, net, rows, outside):
+    def __init__(self, name, kind, net, rows, outside, held=()):
         self.name, self.kind, self.net, self.outside = name, kind, net, outside
+        if held and any(row.empty for row in rows):
+            raise ValueError(f"region {name}: an empty row would shift the held gaps")
         self.rows = [row for row in rows if not row.empty]
         if not self.rows:
             raise ValueError(f"region {name} has no rows")
         self.outside_gap = 0 if outside == "top" else len(self.rows)
+        self.held = [list(gaps) for gaps in held]
+        for gaps in self.held:
+            wrong = [gap for gap in gaps if not 0 < gap < len(self.rows)]
+            if wrong:
+                raise ValueError(f"region {name}: held gaps {wrong} are not between two rows")
         self.channels = {}
+        self.offsets = []
         self.ring = None
         self.outer_pins = []
 
@@ -63,17 +72,37 @@ class Region:
                 sides.setdefault(pin.net, {"top": 0, "bottom": 0})[side] += 1
         return sides
 
+    def padded(self, nets):
+        """The nets of each gap in track order, a held gap filled with empty tracks to its tallest neighbour's count."""
+        nets = {gap: list(order) for gap, order in nets.items()}
+        sides = self.gap_sides()
+        for gaps in self.held:
+            tallest = max(len(nets.get(gap, [])) for gap in gaps)
+            if not tallest:
+                continue
+            for gap in gaps:
+                order = nets.get(gap, [])
+                pad = [None] * (tallest - len(order))
+
+                # keep the tracks near the side of most pins
+                counts = sides.get(gap, {}).values()
+                above = sum(count["top"] for count in counts)
+                below = sum(count["bottom"] for count in counts)
+                nets[gap] = pad + order if above > below else order + pad
+        return nets
+
     def size(self, nets):
         """(width, height) of the ring's outer box, given the nets of the inner gaps."""
         width = max(row.box.width() for row in self.rows)
-        height = sum(row.box.height() for row in self.rows) + sum(channel_height(len(n)) for n in nets.values())
-        return width + 2 * BAND, height + 2 * BAND
+        heights = [channel_height(len(n)) for n in self.padded(nets).values()]
+        return width + 2 * BAND, sum(row.box.height() for row in self.rows) + sum(heights) + 2 * BAND
 
     def place(self, sketch, left, top, nets):
         """Draw the region with its outer box's top-left corner at left, top; fill the channels and outer pins.
         nets maps each inner gap to its nets in track order."""
+        nets = self.padded(nets)
         inner_left, y = left + BAND, top - BAND
-        offsets = []
+        offsets = self.offsets = []
         for i in range(len(self.rows) + 1):
             if i in nets:
                 channel = Channel(f"{self.name}.{i}")
@@ -108,6 +137,13 @@ class Region:
                 else:
                     self.channels[gap].add(pin)
         return self.ring
+
+    def labels(self):
+        """(device, x, y) of each working unit's label, once placed."""
+        if len(self.offsets) != len(self.rows):
+            raise ValueError(f"region {self.name} is not placed")
+        return [(device, x + dx, y + dy) for row, (dx, dy) in zip(self.rows, self.offsets)
+                for device, x, y in row.labels()]
 
 
 def spine_positions(slots, left):

@@ -23,5 +23,5 @@ def main(block, design, out, options):
 missing = [name for name in ("block", "design", "out") if name not in globals()]
 if missing:
     raise SystemExit(f"layout: give -rd {' -rd '.join(name + '=...' for name in missing)}")
-options = {"caps": globals()["caps"]} if "caps" in globals() else {}
+options = {name: globals()[name] for name in ("caps", "pattern") if name in globals()}
 main(globals()["block"], globals()["design"], globals()["out"], options)

@@ -136,3 +136,98 @@ def test_lone_dummy_inside_is_untied():
     print(f"grid: {grid}")
     assert patterns.untied(grid) == [(2, 2)]
     assert patterns.untied(patterns.ringed(patterns.banded({"A": 7}, 3))) == []
+
+
+MIRROR = {"MP0": 10, "MP1": 23, "MP2": 4, "MP3": 5}
+EXACT = [
+    (MIRROR, 5, 9),
+    (MIRROR, 3, 15),
+    (MIRROR, 7, 7),
+    (MIRROR, 9, 5),
+    (MIRROR, 1, 43),
+    ({"MN0": 18, "MN1": 9}, 3, 9),
+    ({"A": 8, "B": 16}, 4, 6),
+    ({"A": 8, "B": 16}, 5, 5),
+    ({"A": 6, "B": 12}, 3, 7),
+    ({"A": 3, "B": 5, "C": 7}, 5, 5),
+    ({"A": 7, "B": 7, "C": 7, "D": 7}, 5, 7),
+    ({"A": 1, "B": 4}, 1, 5),
+]
+
+
+def sums(grid, name):
+    """Row and column sums of a name's places in doubled offsets from the array centre."""
+    rows, columns = len(grid), len(grid[0])
+    spots = [(r, c) for r, row in enumerate(grid) for c, item in enumerate(row) if item == name]
+    return sum(2 * r - (rows - 1) for r, _ in spots), sum(2 * c - (columns - 1) for _, c in spots)
+
+
+@pytest.mark.parametrize("counts,rows,columns", EXACT)
+def test_exact_centroid_keeps_counts_and_sums(counts, rows, columns):
+    grid = patterns.exact_centroid_2d(counts, rows, columns)
+    print(f"exact {counts} in {rows} x {columns}:")
+    for row in grid:
+        print("  " + " ".join(item or "--" for item in row))
+    assert len(grid) == rows and all(len(row) == columns for row in grid)
+    flat = collections.Counter(item for row in grid for item in row)
+    assert {name: flat[name] for name in counts} == counts
+    assert flat[None] == rows * columns - sum(counts.values())
+
+    # hold every row and column sum on the centre, in integers
+    for name in counts:
+        assert sums(grid, name) == (0, 0), name
+
+
+@pytest.mark.parametrize("counts,rows,columns", [case for case in EXACT if case[0] is MIRROR] + [
+    ({"MN0": 18, "MN1": 9}, 3, 9), ({"A": 8, "B": 16}, 4, 6), ({"A": 7, "B": 7, "C": 7, "D": 7}, 5, 7)])
+def test_exact_centroid_spreads_each_name(counts, rows, columns):
+    grid = patterns.exact_centroid_2d(counts, rows, columns)
+    used = [(r, c) for r, row in enumerate(grid) for c, item in enumerate(row) if item is not None]
+
+    def rms(spots):
+        return (sum((r - (rows - 1) / 2) ** 2 + (c - (columns - 1) / 2) ** 2 for r, c in spots) / len(spots)) ** 0.5
+
+    # expect units of a name over most rows and columns, not in a clump at the centre
+    for name, n in counts.items():
+        spots = [(r, c) for r, c in used if grid[r][c] == name]
+        touched = len({r for r, _ in spots}), len({c for _, c in spots})
+        print(f"  {name}: {n} units over {touched[0]} rows, {touched[1]} columns, "
+              f"rms {rms(spots) / rms(used):.2f} of the array's")
+        if n < 4:
+            continue
+        assert touched[0] >= min(n, rows) // 2 + 1, name
+        assert touched[1] >= min(n, columns) // 2 + 1, name
+        assert rms(spots) >= 0.6 * rms(used), name
+
+
+@pytest.mark.parametrize("counts,rows,columns", [
+    (MIRROR, 6, 7),
+    (MIRROR, 5, 8),
+    (MIRROR, 4, 11),
+    ({"A": 1, "B": 1, "C": 7}, 3, 3),
+    ({"A": 3, "B": 1}, 1, 5),
+    (MIRROR, 3, 13),
+    ({"A": 1, "B": 2}, 2, 2),
+])
+def test_exact_centroid_fails_where_it_cannot_hold(counts, rows, columns):
+    print(f"exact {counts} in {rows} x {columns} must fail")
+    with pytest.raises(ValueError):
+        patterns.exact_centroid_2d(counts, rows, columns)
+
+
+def test_exact_centroid_refuses_the_dummy_as_a_name():
+    with pytest.raises(ValueError):
+        patterns.exact_centroid_2d({"A": 4, "D": 2}, 3, 3, dummy="D")
+
+
+@pytest.mark.parametrize("rows,columns", [(1, 43), (3, 15), (5, 9), (7, 7), (9, 5)])
+def test_exact_shape_finds_the_narrowest_array(rows, columns):
+    found = patterns.exact_shape(MIRROR, rows)
+    print(f"exact shape of {sum(MIRROR.values())} units in {rows} rows: {found} columns")
+    assert found == columns
+
+
+def test_exact_shape_fails_for_even_rows_and_odd_counts():
+    with pytest.raises(ValueError):
+        patterns.exact_shape(MIRROR, 6)
+    assert patterns.exact_shape({"A": 8, "B": 16}, 6) == 4

@@ -96,10 +96,12 @@ def _other(edge):
     return "bottom" if edge == "top" else "top"
 
 
-def mirror_group(layout, name, devices, drain_side, dummies=1, bulk=None, rows=1):
+def mirror_group(layout, name, devices, drain_side, dummies=1, bulk=None, rows=1, exact=False):
     """Units of devices that share one gate, in a centroid-balanced order with dummies at both ends; one Group
     per row. A unit of a series device is a chain of segments whose ends both land on the drain side when
-    the count is even. Dummies tie to the common source, else to bulk."""
+    the count is even. exact puts every device's centroid on the array centre (exact_centroid_2d), which
+    needs units of one size. A spare place inside the array is a dummy as wide as a unit. Dummies tie to the
+    common source, else to bulk."""
     gates = {device["g"] for device in devices}
     if len(gates) != 1:
         raise ValueError(f"group {name}: devices do not share a gate: {sorted(gates)}")
@@ -107,7 +109,13 @@ def mirror_group(layout, name, devices, drain_side, dummies=1, bulk=None, rows=1
     sources = {device["s"] for device in devices}
     tie = sources.pop() if len(sources) == 1 else bulk
     counts = {device["name"]: device["units"] for device in devices}
-    if rows == 1:
+    if exact:
+        sizes = {(device["model"], device["w"], device["l"], device.get("ng", 1), device.get("series", 1))
+                 for device in devices}
+        if len(sizes) != 1:
+            raise ValueError(f"group {name}: an exact centroid needs units of one size, not {sorted(sizes)}")
+        orders = patterns.exact_centroid_2d(counts, rows, patterns.exact_shape(counts, rows))
+    elif rows == 1:
         orders = [patterns.common_centroid(counts)]
     else:
         columns = -(-sum(counts.values()) // rows)
@@ -119,14 +127,18 @@ def mirror_group(layout, name, devices, drain_side, dummies=1, bulk=None, rows=1
     done, groups = {}, []
     for r, order in enumerate(orders):
         slots, links = [], []
-        for item in patterns.with_dummies(order, dummies):
+        ends = [None] * dummies
+        for place, item in enumerate(ends + list(order) + ends):
             device = by_name[item] if item else devices[0]
             unit = UnitCell.get(layout, device["model"], device["w"], device["l"], device.get("ng", 1))
+            count = device.get("series", 1)
             if item is None:
-                slots.append(Slot(unit, None, tie, tie, tie, drain_side == "bottom", tie=tie))
+                # fill a spare place inside the array with a whole unit's segments
+                inside = dummies <= place < dummies + len(order)
+                for _ in range(count if inside else 1):
+                    slots.append(Slot(unit, None, tie, tie, tie, drain_side == "bottom", tie=tie))
                 continue
             done[item] = u = done.get(item, 0) + 1
-            count = device.get("series", 1)
             nets = [device["s"]] + [f"{item}_{u}_{k}" for k in range(1, count)] + [device["d"]]
             for k in range(count):
                 # alternate segment orientation
@@ -137,7 +149,7 @@ def mirror_group(layout, name, devices, drain_side, dummies=1, bulk=None, rows=1
                 if k:
                     links.append((len(slots) - 1, len(slots), source_edge))
                 slots.append(Slot(unit, item, nets[k], nets[k + 1], device["g"], source_edge == "top"))
-        groups.append(Group(name if rows == 1 else f"{name}.{r + 1}", slots, gate, links))
+        groups.append(Group(name if len(orders) == 1 else f"{name}.{r + 1}", slots, gate, links))
     return groups
 
 
@@ -178,7 +190,7 @@ class MosRow:
 
     def build(self):
         """Place and draw the row in its own coordinates; fills sketch, pins and box."""
-        gap = _slot_gap()
+        gap = slot_gap()
         self.rails = self._find_rails()
 
         # place slots left to right
@@ -205,7 +217,7 @@ class MosRow:
         # set the edges
         low = min(slot.y for slot in slots) - (RAIL_CLEAR if "bottom" in self.rails else PIN_CLEAR)
         high = max(slot.y + slot.unit.length for slot in slots) + (RAIL_CLEAR if "top" in self.rails else PIN_CLEAR)
-        right = max(max(slot.x + slot.unit.w + _pad_geometry()["poly"] for slot in slots), max(risers.values(), default=0) + WIRE // 2)
+        right = max(max(slot.x + slot.unit.w + pad_geometry()["poly"] for slot in slots), max(risers.values(), default=0) + WIRE // 2)
         self.box = db.Box(-RAIL_CLEAR, low, right + RAIL_CLEAR, high)
 
         for group in self.groups:
@@ -232,10 +244,10 @@ class MosRow:
             first, second = group.slots[a], group.slots[b]
             net = first.drain
             if edge == "bottom":
-                y1, y2 = first.y - 200, first.y + _strip()[1]
+                y1, y2 = first.y - 200, first.y + strip()[1]
             else:
                 top = first.y + first.unit.length
-                y1, y2 = top - _strip()[1], top + 200
+                y1, y2 = top - strip()[1], top + 200
             sketch.box("Metal1", first.x, y1, second.x + second.unit.w, y2, net=net)
 
         # strap the gates and bring the strap to the drain side
@@ -246,7 +258,7 @@ class MosRow:
         if any(_gate_centre(slot) != yc for slot in working):
             raise ValueError(f"group {group.name}: units of one strap need one gate height")
         half = WIRE // 2
-        first_via = working[0].x + working[0].unit.w + _pad_geometry()["via"]
+        first_via = working[0].x + working[0].unit.w + pad_geometry()["via"]
         sketch.box("Metal2", first_via - half, yc - half, riser + half, yc + half, net=group.gate)
         edge = self.drain_side
         if edge in self.rails and self.rails[edge] == group.gate:
@@ -277,32 +289,23 @@ class MosRow:
         sketch.place(unit.cell, trans)
 
         # add the gate contact beside the active area
-        geometry = _pad_geometry()
         xr, yc = slot.x + w, _gate_centre(slot)
         net = slot.gate if not slot.dummy else slot.tie
-        sketch.box("GatPoly", xr, yc - geometry["poly_half"], xr + geometry["poly"], yc + geometry["poly_half"])
-        c = geometry["cont"]
-        sketch.box("Cont", xr + geometry["cont_x"], yc - c // 2, xr + geometry["cont_x"] + c, yc + c // 2)
-        sketch.box("Metal1", xr + geometry["m1_x1"], yc - geometry["m1_half"], xr + geometry["m1_x2"], yc + geometry["m1_half"], net=net)
+        gate_contact(sketch, xr, yc, net)
         if strap:
-            sketch.cut(2, xr + geometry["via"], yc, net=net, pads=False)
+            sketch.cut(2, xr + pad_geometry()["via"], yc, net=net, pads=False)
         if slot.device:
             sketch.text("TEXT", "drawing", slot.device, _centre_x(slot), yc)
 
         # tie a dummy's strips and gate together
         if slot.dummy:
-            s1, s2 = _strip()
-            top = slot.y + length
-            bar = xr + geometry["m1_x2"]
-            sketch.box("Metal1", slot.x, slot.y + s1, bar, slot.y + s2, net=net)
-            sketch.box("Metal1", slot.x, top - s2, bar, top - s1, net=net)
-            sketch.box("Metal1", xr + geometry["m1_x1"], slot.y + s1, bar, top - s1, net=net)
+            tie_dummy(sketch, slot.x, slot.y, w, length, net)
 
     def _draw_edge(self, slot, edge):
         """Bring one strip to its rail, or give it a pad and a pin."""
         sketch, unit = self.sketch, slot.unit
         net = slot.edge_net(edge)
-        s1, s2 = _strip()
+        s1, s2 = strip()
         top = slot.y + unit.length
         if self.rails.get(edge) == net:
             if edge == "bottom":
@@ -334,11 +337,16 @@ class MosRow:
                     if reach[1] + tech.nm(tech.rule("TGO_b")) > RAIL_CLEAR - RAIL_BUS:
                         raise ValueError(f"row {self.name}: thick oxide reaches too near the rails")
                     x1 = run[0].x - reach[0]
-                    x2 = run[-1].x + run[-1].unit.w + _pad_geometry()["poly"] + reach[0]
+                    x2 = run[-1].x + run[-1].unit.w + pad_geometry()["poly"] + reach[0]
                     y1 = min(s.y for s in run) - reach[1]
                     y2 = max(s.y + s.unit.length for s in run) + reach[1]
                     self.sketch.box(name, x1, y1, x2, y2)
                 run = [slot] if slot is not None and flag(slot) else []
+
+    def labels(self):
+        """(device, x, y) of each working unit's label, at its gate centre, in row coordinates."""
+        return [(slot.device, _centre_x(slot), _gate_centre(slot))
+                for group in self.groups for slot in group.slots if not slot.dummy]
 
     def buses(self):
         """(edge, bottom, top) of the Metal1 rail bus along each rail edge, in row coordinates."""
@@ -355,10 +363,31 @@ class MosRow:
         return [(edge, pin.moved(dx, dy)) for edge, pin in self.pins]
 
 
-def _strip():
+def strip():
     """(low, high) y of a source/drain strip from its unit's active edge, in nm."""
     low = tech.nm(tech.rule("Cnt_c"))
     return low, low + tech.nm(tech.rule("Cnt_a"))
+
+
+def gate_contact(sketch, xr, y, net):
+    """Poly pad, contact and Metal1 of a gate beside the active area whose right edge is at xr."""
+    geometry = pad_geometry()
+    c = geometry["cont"]
+    sketch.box("GatPoly", xr, y - geometry["poly_half"], xr + geometry["poly"], y + geometry["poly_half"])
+    sketch.box("Cont", xr + geometry["cont_x"], y - c // 2, xr + geometry["cont_x"] + c, y + c // 2)
+    sketch.box("Metal1", xr + geometry["m1_x1"], y - geometry["m1_half"], xr + geometry["m1_x2"],
+               y + geometry["m1_half"], net=net)
+
+
+def tie_dummy(sketch, x, y, w, length, net):
+    """Metal1 that joins both strips of a dummy unit at x, y to its gate contact."""
+    geometry = pad_geometry()
+    s1, s2 = strip()
+    top = y + length
+    bar = x + w + geometry["m1_x2"]
+    sketch.box("Metal1", x, y + s1, bar, y + s2, net=net)
+    sketch.box("Metal1", x, top - s2, bar, top - s1, net=net)
+    sketch.box("Metal1", x + w + geometry["m1_x1"], y + s1, bar, top - s1, net=net)
 
 
 def _centre_x(slot):
@@ -370,7 +399,7 @@ def _gate_centre(slot):
     return slot.y + (slot.unit.length // 2) // tech.grid() * tech.grid()
 
 
-def _pad_geometry():
+def pad_geometry():
     """Gate contact beside the active area, in nm from its right edge."""
     cont, poly_cover, to_active = tech.nm(tech.rule("Cnt_a")), tech.nm(tech.rule("Cnt_d")), tech.nm(tech.rule("Cnt_e"))
     m1_cover = tech.nm(tech.rule("M1_c1"))
@@ -384,8 +413,8 @@ def _pad_geometry():
             "m1_x1": m1_x1, "m1_x2": m1_x2, "m1_half": m1_half, "via": tech.snap((m1_x1 + m1_x2) // 2)}
 
 
-def _slot_gap():
+def slot_gap():
     """Space from one unit's active area to the next: gate contact, poly space and the next end cap."""
-    geometry = _pad_geometry()
+    geometry = pad_geometry()
     endcap = tech.nm(tech.rule("Gat_c"))
     return tech.snap(geometry["poly"] + tech.nm(tech.rule("Gat_b")) + endcap + 70)

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from rufmatch.sizing import area, bank, design, dynamics, headroom, mel, rectifier, rectify, spice
+from rufmatch.sizing import area, bank, design, dynamics, headroom, mel, pair, rectifier, rectify, spice
 from rufmatch.sizing.bandpass import FIRST_GUESS, block, currents
 
 # Conditions at which a short device refuses the design: every corner cold, nominal and hot, and the low supply cold
@@ -116,7 +116,7 @@ def main():
         "figures": by_corner, "dynamics": studies, "rectifier": record, "predictions": predictions, "cells": cells,
         "headroom": report, "survey": survey, "rest": rest, "cutoff_hz": cut["fc"], "area": size,
         "bank": bank_rows, "bank_limits": bank_limits,
-        "bandpass": block(values), "channel": channel,
+        "bandpass": block(values), "channel": channel, "input_pair": pair.input_pair(),
     }
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")

@@ -48,7 +48,9 @@ def block(v):
         {"name": "C1", "plus": "n1", "minus": "vss", **cap, "units": v["c1_units"], "group": "caps"},
         {"name": "C2", "plus": "bp", "minus": "vss", **cap, "units": v["c2_units"], "group": "caps"},
     ]
-    return {"ports": PORTS, "devices": devices, "caps": caps}
+    # mark the devices whose units must share one centroid
+    matched = [["MP0", "MP1", "MP2", "MP3"], ["MN0", "MN1"]]
+    return {"ports": PORTS, "devices": devices, "caps": caps, "matched": matched}
 
 
 def currents(v):
@@ -78,5 +80,5 @@ FIRST_GUESS = {
     "cap_unit": 10.0, "c1_units": 10, "c2_units": 40,
     # wiring capacitance of node 1 and node 2 to other nets, from the extracted layout;
     # tests/after_signoff/test_extracted_wiring.py holds it within 25 % of the last sign-off run
-    "wiring_n1": 64e-15, "wiring_bp": 164e-15,
+    "wiring_n1": 43e-15, "wiring_bp": 164e-15,
 }
