@@ -254,8 +254,8 @@ class MosRow:
         working = [slot for slot in group.slots if not slot.dummy]
         if not working:
             return
-        yc = _gate_centre(working[0])
-        if any(_gate_centre(slot) != yc for slot in working):
+        yc = gate_centre(working[0])
+        if any(gate_centre(slot) != yc for slot in working):
             raise ValueError(f"group {group.name}: units of one strap need one gate height")
         half = WIRE // 2
         first_via = working[0].x + working[0].unit.w + pad_geometry()["via"]
@@ -289,13 +289,13 @@ class MosRow:
         sketch.place(unit.cell, trans)
 
         # add the gate contact beside the active area
-        xr, yc = slot.x + w, _gate_centre(slot)
+        xr, yc = slot.x + w, gate_centre(slot)
         net = slot.gate if not slot.dummy else slot.tie
         gate_contact(sketch, xr, yc, net)
         if strap:
             sketch.cut(2, xr + pad_geometry()["via"], yc, net=net, pads=False)
         if slot.device:
-            sketch.text("TEXT", "drawing", slot.device, _centre_x(slot), yc)
+            sketch.text("TEXT", "drawing", slot.device, centre_x(slot), yc)
 
         # tie a dummy's strips and gate together
         if slot.dummy:
@@ -313,7 +313,7 @@ class MosRow:
             else:
                 sketch.box("Metal1", slot.x, top - s2, slot.x + unit.w, self.box.top, net=net)
             return
-        xc = _centre_x(slot)
+        xc = centre_x(slot)
         half = 150 if unit.w <= 400 else 200
         if edge == "bottom":
             sketch.box("Metal1", xc - half, slot.y - PAD_REACH, xc + half, slot.y + s2, net=net)
@@ -345,7 +345,7 @@ class MosRow:
 
     def labels(self):
         """(device, x, y) of each working unit's label, at its gate centre, in row coordinates."""
-        return [(slot.device, _centre_x(slot), _gate_centre(slot))
+        return [(slot.device, centre_x(slot), gate_centre(slot))
                 for group in self.groups for slot in group.slots if not slot.dummy]
 
     def buses(self):
@@ -390,11 +390,11 @@ def tie_dummy(sketch, x, y, w, length, net):
     sketch.box("Metal1", x + w + geometry["m1_x1"], y + s1, bar, top - s1, net=net)
 
 
-def _centre_x(slot):
+def centre_x(slot):
     return slot.x + (slot.unit.w // 2) // tech.grid() * tech.grid()
 
 
-def _gate_centre(slot):
+def gate_centre(slot):
     """Height of the gate centre: the middle of the active area."""
     return slot.y + (slot.unit.length // 2) // tech.grid() * tech.grid()
 

@@ -4,8 +4,8 @@ import klayout.db as db
 from rufmatch import patterns, tech
 from rufmatch.place import spine_positions
 from rufmatch.primitives.current_mirror import (IMPLANT_BLOAT, OXIDE_BLOAT, PAD_REACH, PIN_CLEAR, PIN_OFFSET,
-                                                RAIL_CLEAR, UnitCell, gate_contact, pad_geometry, slot_gap,
-                                                strip, tie_dummy)
+                                                RAIL_CLEAR, UnitCell, centre_x, gate_centre, gate_contact, pad_geometry,
+                                                slot_gap, strip, tie_dummy)
 from rufmatch.primitives.guard_ring import BAND, Ring
 from rufmatch.route import WIRE, Channel, Pin, Sketch, channel_height, spine
 
@@ -57,8 +57,8 @@ def _abba(first, second, count):
 class PairSlot:
     """One unit of the pair: a device's unit, or a dummy (device None)."""
 
-    def __init__(self, device, x, y):
-        self.device, self.x, self.y = device, x, y
+    def __init__(self, device, unit, x, y):
+        self.device, self.unit, self.x, self.y = device, unit, x, y
         self.gate = None
 
     @property
@@ -117,7 +117,7 @@ class DiffPair:
         # place the rows: the top one with its drains up, a second with its drains down
         bases = [length + ROW_GAP, 0] if len(self.names) == 2 else [0]
         for names, base in zip(self.names, bases):
-            self.rows.append([PairSlot(name, i * self.pitch, base) for i, name in enumerate(names)])
+            self.rows.append([PairSlot(name, unit, i * self.pitch, base) for i, name in enumerate(names)])
         drains_up = [True, False][:len(self.rows)]
 
         for slot in self.slots():
@@ -154,7 +154,7 @@ class DiffPair:
         w, length = unit.w, unit.length
         geometry = pad_geometry()
         sketch.place(unit.cell, db.Trans(db.Trans.R90, slot.x + w, slot.y))
-        xr, yc = slot.x + w, _gate_centre(slot, length)
+        xr, yc = slot.x + w, gate_centre(slot)
 
         # contact the gate beside the active area, at the height of its strap
         if slot.dummy:
@@ -163,7 +163,7 @@ class DiffPair:
             device = self.devices[slot.device]
             net = device["g"]
             y = yc + STRAP_OFFSET if device is self.first else yc - STRAP_OFFSET
-            sketch.text("TEXT", "drawing", slot.device, _centre_x(slot, w), yc)
+            sketch.text("TEXT", "drawing", slot.device, centre_x(slot), yc)
         gate_contact(sketch, xr, y, net)
         if not slot.dummy:
             sketch.cut(2, xr + geometry["via"], y, net=net, pads=False)
@@ -194,7 +194,7 @@ class DiffPair:
         for slot in row:
             if slot.dummy:
                 continue
-            net, xc = self.devices[slot.device]["d"], _centre_x(slot, self.unit.w)
+            net, xc = self.devices[slot.device]["d"], centre_x(slot)
             top = slot.y + self.unit.length
             if up:
                 self.sketch.box("Metal1", xc - half, top - s2, xc + half, top + PAD_REACH, net=net)
@@ -302,10 +302,3 @@ class DiffPair:
         centre = band.center().x
         self.ports[self.bulk] = ("Metal1", db.Box(centre - LABEL_LENGTH, band.bottom, centre + LABEL_LENGTH, band.top))
 
-
-def _centre_x(slot, w):
-    return slot.x + (w // 2) // tech.grid() * tech.grid()
-
-
-def _gate_centre(slot, length):
-    return slot.y + (length // 2) // tech.grid() * tech.grid()
