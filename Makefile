@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DESIGN := build/sizing/channel.json
-BLOCKS := bandpass input_pair
+BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 
 .PHONY: all check test signoff centroid gradient pending clean portraits doc-tables

@@ -1,8 +1,8 @@
-* bandpass ac response
+* channel ac response at node 2
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 ibias ibias 0 dc 1n pwl(0 0 {ramp} 1n)
 iin 0 bp dc 0 ac 1
-xdut vdd 0 ibias bp bandpass
+xdut vdd 0 ibias bp out channel
 
 .control
 * sweep the bandpass

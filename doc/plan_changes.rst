@@ -63,3 +63,62 @@ of MP1 sets. The sizing code then chooses the side of the MIM unit, on a 10 nm
 grid, that puts the predicted f0 at tt where the ss and ff corners leave equal
 margins to the window. C1 stays at ten units, so that a halved C1 is a real
 fault and no single unit sets the capacitor area.
+
+Mismatch samples start from the nominal point
+---------------------------------------------
+
+The plan ramps every bench run from zero and then solves it by Newton. On the
+extracted channel a ramp and its solve take about 13 s of CPU time, so the
+240 mismatch runs of the ac and shift benches alone took about 50 minutes of
+CPU time in the first whole sign-off run, which CI cannot spend on 2 cores.
+
+Each corner's nominal point is now powered up by the ramp and solved by Newton
+once, and kept under ``build/cache/start/``. Its key is a hash of the corner's
+header with the mismatch sections replaced by their plain ones (the comment and
+seed lines removed), the netlist, the bench's circuit and the power-up code.
+Every run of that corner, its mismatch samples included, then solves its own
+circuit by Newton from that point, with the fallback still off. A sample that
+does not converge from there is ramped and solved on its own. A nominal run and
+a crossing run have their own key, so each of them is ramped as before.
+
+In the first whole run, samples 27 of tt and ss did not solve by Newton from the
+end of their own 10 ms ramps. From the nominal point both solve, and sample 26
+of tt gives the same f0, Q and gain to the printed digits either way.
+
+A longer ramp where Newton fails
+--------------------------------
+
+The output node (Co of 9 pF, fed by I_K of 0.1 nA) and the rectifier node are
+still far from rest at the end of the 10 ms ramp at some crossings. At ss, 0 C
+and 1.08 V the rectifier node sat at 0.49 V there, and Newton did not converge.
+Where Newton fails from the end of the 10 ms ramp, the power-up driver ramps
+again for 40 ms, where that node had come to rest at 0.0497 V, and solves from
+there (iq 6.992 nA, bias diode 0.99999 nA).
+
+One nominal tone for the shift and tone benches
+-----------------------------------------------
+
+The tone bench prints ripple_pct of the same nominal tone that the shift bench
+takes its denominator from. Both benches are one command (``benches/shift.py``)
+that reads one cache, keyed as the plan says, so each corner runs one tone
+transient for both.
+
+The channel is the sign-off cell
+--------------------------------
+
+``signoff/channel.toml`` signs off the whole channel, on which every bench
+runs. The bandpass is no longer a cell of it, because the channel holds every
+bandpass device drawn by the same routine, so its DRC, LVS and extraction would
+repeat part of the channel's. ``make`` still builds the bandpass, and the
+centroid check still reads it. The rectifier and the lowpass are cells of the
+configuration for DRC and LVS only, with no bench.
+
+The bias copies share the diode's grid
+--------------------------------------
+
+T6 (the PMOS copy of the bias into the rectifier) and MPK (the keep-alive
+copy I_K) are units of the same size as the bandpass's PMOS mirror, on the
+same gate. They join its matched group, which becomes a grid of 7 rows by 9
+units (63 units, no spare place): MPK's one unit takes the centre, MP1 and
+MP3 take a balanced triple each, and the others point-symmetric pairs. T1 and
+T5 are one matched group, and so are T7 with T8 and MR0 with MR1.

@@ -1,4 +1,5 @@
 """SPICE subcircuit writer"""
+import copy
 
 # Longest channel the kit's MOS models accept, in um
 MAX_LENGTH = 10.0
@@ -51,3 +52,21 @@ def subcircuit(name, block):
         lines += cap_lines(cap)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def part(block, names, ports):
+    """The devices and capacitors of block named in names, with the given ports and the matched groups inside them."""
+    devices = [copy.deepcopy(device) for device in block["devices"] if device["name"] in names]
+    caps = [copy.deepcopy(cap) for cap in block.get("caps", []) if cap["name"] in names]
+    missing = sorted(set(names) - {item["name"] for item in devices + caps})
+    if missing:
+        raise ValueError(f"the block has no devices {missing}")
+
+    # every port must reach a terminal
+    nets = {device[terminal] for device in devices for terminal in "dgsb"}
+    nets |= {cap[side] for cap in caps for side in ("plus", "minus")}
+    unused = [port for port in ports if port not in nets]
+    if unused:
+        raise ValueError(f"ports {unused} reach no device")
+    matched = [list(group) for group in block.get("matched", []) if set(group) <= set(names)]
+    return {"ports": list(ports), "devices": devices, "caps": caps, "matched": matched}

@@ -1,14 +1,29 @@
 """Power-up before an analysis"""
+import functools
+import hashlib
+import math
 import re
+import subprocess
 from pathlib import Path
 
+from rufmatch import nominal
+from rufmatch.nominal import note
 from rufmatch.sizing import spice
 from rufmatch.sizing.spice import FIGURE, SpiceError
 
-# Supply and bias ramp, the end of the ramp run and its longest step
+# Supply and bias ramp, the ends of the ramp runs and their longest step. The slow nodes of the rectifier
+# and lowpass (Co at 0.1 nA) can still be far from rest at 10 ms, so a run whose Newton solve fails from there
+# ramps again for 40 ms.
 RAMP_S = 1e-3
 STOP_S = 10e-3
+STOPS_S = (STOP_S, 40e-3)
 STEP_S = 50e-6
+
+# Nominal points shared by the runs of one corner
+CACHE = Path(__file__).resolve().parents[1] / "build" / "cache" / "start"
+
+# Node voltages of a raw file
+NODE = re.compile(r"v\(([^()#]+)\)")
 
 # Plain Newton only. Gmin stepping would throw the ramp's end state away, source stepping
 # is no power-up of this testbench, and the transient stand-in is no solution at all.
@@ -16,10 +31,14 @@ NEWTON_ONLY = "optran 1 0 0 0 10u 0"
 
 # Tolerances of the solved point. At ngspice's defaults Newton stops up to a millivolt short on
 # the nanoampere nodes, and the ss centre frequency then moved by 0.9 % with the starting point.
-SOLVE_OPTIONS = ".options reltol=1e-5 abstol=1e-15 vntol=1e-8"
+SOLVE_OPTIONS = ".options reltol=1e-5 abstol=1e-13 vntol=1e-6"
 
 # MOS subcircuits of the kit, each around one compiled device named n<model>
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# The ramp of a source. The solve deck drops it, because a transient after the solve would
+# restart the ramp from zero at its first step.
+RAMP_WAVE = re.compile(r"\s+pwl\s*\([^()]*\{ramp\}[^()]*\)", re.IGNORECASE)
 
 
 class PowerUpError(RuntimeError):
@@ -48,7 +67,15 @@ def split_deck(text):
         raise PowerUpError("a bench deck needs one closed .control section")
     if not any("{ramp}" in line for line in circuit):
         raise PowerUpError("a bench deck needs sources that ramp over {ramp}")
+    for line in circuit:
+        if RAMP_WAVE.search(line) and not re.search(r"\sdc\s", line, re.IGNORECASE):
+            raise PowerUpError(f"a ramped source needs the dc value it is held at: {line.strip()}")
     return lines[0], circuit, control
+
+
+def held(circuit):
+    """Circuit lines with every ramped source held at its dc value."""
+    return [RAMP_WAVE.sub("", line) for line in circuit]
 
 
 def write_init(folder, lines=(NEWTON_ONLY,)):
@@ -96,7 +123,7 @@ def nodesets(point):
     """.nodeset lines for every circuit node of a point."""
     lines = []
     for name, value in point.items():
-        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        match = NODE.fullmatch(name)
         if match:
             lines.append(f".nodeset v({match.group(1)})={value:.9g}")
     if not lines:
@@ -135,26 +162,134 @@ def diode_lines(text, cell, net, instance="xdut"):
     return [f"let bias_diode_na = ({' + '.join(vectors)})*1e9", 'echo "bias_diode_na = $&bias_diode_na"']
 
 
-def solve(bench, header, netlist, folder, cell, diode=None):
-    """Power the bench up by its ramp, then solve it by Newton from the ramp's end."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    title, circuit, control = split_deck(Path(bench).read_text())
-    includes = [Path(header).resolve(), Path(netlist).resolve()]
-    write_init(folder)
-
-    # ramp supply and bias from zero
-    run(ramp_deck(title, includes, circuit), folder, "ramp")
+def ramp_end(title, includes, circuit, folder, stop):
+    """Every node of the bench at the end of a ramp run of the given length."""
+    run(ramp_deck(title, includes, circuit, stop=stop), folder, "ramp")
     raw = folder / "ramp.raw"
     if not raw.is_file():
         raise PowerUpError("the ramp run wrote no raw file")
-    point = last_point(raw.read_text())
+    return last_point(raw.read_text())
 
-    # solve from the ramp's end
-    extra = diode_lines(Path(netlist).read_text(), cell, diode) if diode else []
+
+def solved_deck(title, includes, circuit, point, control):
+    """A deck that solves the circuit by Newton from a point, sources held, then runs the control lines."""
     lines = [title, *(f".include {path}" for path in includes), f".param ramp={RAMP_S:g}", SOLVE_OPTIONS]
-    lines += circuit + nodesets(point) + [".control", *control, *extra, ".endc", ".end"]
-    output = run("\n".join(lines) + "\n", folder, "solve")
+    lines += held(circuit) + nodesets(point) + [".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_point(title, includes, circuit, folder):
+    """The ramp's end from which Newton converged ('guess') and the solved point ('nodes'): from the end of a
+    longer ramp where Newton does not converge from the first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_init(folder)
+    failures = []
+    for stop in STOPS_S:
+        point = ramp_end(title, includes, circuit, folder, stop)
+        try:
+            run(solved_deck(title, includes, circuit, point, ["set filetype=ascii", "op", "write solved.raw"]),
+                folder, "start")
+        except PowerUpError as error:
+            failures.append(f"{stop * 1e3:g} ms: {error}")
+            note(f"powerup: no solution from the end of a {stop * 1e3:g} ms ramp")
+            continue
+        solved = folder / "solved.raw"
+        if not solved.is_file():
+            raise PowerUpError("the solve wrote no raw file")
+        return {"guess": {name: value for name, value in point.items() if NODE.fullmatch(name)},
+                "nodes": {name: value for name, value in last_point(solved.read_text()).items() if NODE.fullmatch(name)}}
+    raise PowerUpError("no solution by Newton from the end of any ramp: " + "; ".join(failures))
+
+
+def check_start(record):
+    """Why a cached start point cannot be used, or None."""
+    for field in ("guess", "nodes"):
+        nodes = record.get(field)
+        if not isinstance(nodes, dict) or not nodes:
+            return f"holds no node voltages under {field}"
+        for name, value in nodes.items():
+            if not NODE.fullmatch(str(name)) or isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                return f"holds a bad node voltage {name!r}: {value!r}"
+    return None
+
+
+@functools.lru_cache(maxsize=1)
+def simulator():
+    """A fingerprint of the simulator and the kit's ngspice files (models, compiled devices, init file), so that
+    a cached nominal goes stale when either changes in place."""
+    try:
+        version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.SubprocessError) as error:
+        raise PowerUpError(f"cannot read the ngspice version: {error}") from None
+    if "ngspice" not in version:
+        raise PowerUpError("ngspice --version printed no version")
+    folder = spice.kit_root() / "libs.tech" / "ngspice"
+    digest = hashlib.sha256(version.encode())
+    for path in sorted(p for p in folder.rglob("*") if p.is_file()):
+        digest.update(str(path.relative_to(folder)).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def nominal_start(title, circuit, header_text, netlist, folder, cache):
+    """The solved point of the nominal circuit of a header's corner, from the cache or computed once."""
+    name = nominal.key(nominal.plain_header(header_text), nominal.plain_netlist(Path(netlist).read_text()),
+                       "\n".join(circuit), Path(__file__).read_text(), simulator())
+
+    def compute():
+        work = Path(folder) / "nominal"
+        work.mkdir(parents=True, exist_ok=True)
+        plain = work / "header.spice"
+        plain.write_text(nominal.nominal_header(header_text))
+        return start_point(title, [plain.resolve(), Path(netlist).resolve()], circuit, work)
+
+    try:
+        return nominal.cached(cache, name, compute, check_start)
+    except nominal.CacheError as error:
+        raise PowerUpError(str(error)) from None
+
+
+def solve(bench, header, netlist, folder, cell, diode=None, cache=CACHE):
+    """Solve a bench by Newton from the nominal point of its corner, then run its analysis.
+
+    The nominal point of a corner is powered up by a ramp and solved once, and kept in the cache with the ramp's
+    end that Newton converged from. A nominal run starts from that ramp's end, which repeats the converged
+    solve, and then from the solved point. A mismatch sample starts from the solved point, then from the ramp's
+    end, and where neither converges it is ramped and solved on its own. Without a cache every run ramps on its
+    own."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    title, circuit, control = split_deck(Path(bench).read_text())
+    header_text = Path(header).read_text()
+    includes = [Path(header).resolve(), Path(netlist).resolve()]
+    extra = diode_lines(Path(netlist).read_text(), cell, diode) if diode else []
+    write_init(folder)
+    sample = nominal.has_mismatch(header_text)
+
+    # order the starting points
+    if cache is None:
+        start = start_point(title, includes, circuit, folder / "start")
+        points = [start["guess"]]
+    else:
+        start = nominal_start(title, circuit, header_text, netlist, folder, cache)
+        points = [start["nodes"], start["guess"]] if sample else [start["guess"], start["nodes"]]
+
+    # solve from each in turn, and ramp a sample on its own where none converges
+    output, failures = None, []
+    for point in points:
+        try:
+            output = run(solved_deck(title, includes, circuit, point, [*control, *extra]), folder, "solve")
+            break
+        except PowerUpError as error:
+            failures.append(str(error))
+            note("powerup: no solution from this starting point")
+    if output is None:
+        if cache is None or not sample:
+            raise PowerUpError("no solution from the nominal starting points: " + "; ".join(failures))
+        note("powerup: the sample did not solve from the nominal points, so it is ramped on its own")
+        start = start_point(title, includes, circuit, folder / "start")
+        output = run(solved_deck(title, includes, circuit, start["guess"], [*control, *extra]), folder, "solve")
 
     # pass the figures on
     figures = [line.strip() for line in output.splitlines() if FIGURE.match(line)]

@@ -156,12 +156,16 @@ class Channel:
         self.low = low
         self.tracks = {net: low + TRACK_MARGIN + i * TRACK_PITCH for i, net in enumerate(nets) if net is not None}
 
-    def draw(self, sketch, spines):
-        """Draw tracks, stubs and vias; spines maps nets to the x of their vertical Metal4 spine."""
+    def draw(self, sketch, spines, ends=None):
+        """Draw tracks, stubs and vias; spines maps nets to the x of their vertical Metal4 spine, and ends maps
+        nets to the x where their track ends without a via when it has a single pin and no spine (a port)."""
         half = WIRE // 2
+        ends = ends or {}
         for net, y in self.tracks.items():
             pins = [pin for pin in self.pins if pin.net == net]
             xs = [pin.x for pin in pins] + ([spines[net]] if net in spines else [])
+            if len(xs) == 1 and net in ends:
+                xs.append(ends[net])
             if len(xs) < 2 and net not in spines:
                 raise ValueError(f"channel {self.name}: net {net} has a single pin")
             track = db.Box(min(xs) - half, y - half, max(xs) + half, y + half)

@@ -365,3 +365,15 @@ def test_swapped_labels_in_the_built_bandpass_fail(tmp_path, design):
     with pytest.raises(CentroidError, match="wired as one device") as error:
         centroid.read_units(tmp_path / "bandpass.gds", design["bandpass"])
     print(f"  {error.value}")
+
+
+def test_cells_are_read_through_their_block_files(tmp_path, design):
+    print("a cell with no block file, and a design without the channel")
+    with pytest.raises(CentroidError, match="no block nokit_cell, and no block file names it"):
+        centroid.check_cell(design, "nokit_cell", tmp_path)
+    with pytest.raises(CentroidError, match="the design has no block rectifier"):
+        centroid.check_cell({k: v for k, v in design.items() if k != "channel"}, "rectifier", tmp_path)
+    print("the rectifier's block holds the rectifier's own matched groups")
+    block = centroid.block_of(design, "rectifier")
+    assert block["matched"] == [["T7", "T8"], ["MR0", "MR1"]]
+    assert centroid.block_of(design, "channel")["matched"][2] == ["T1", "T5"]

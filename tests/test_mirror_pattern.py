@@ -5,8 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from blocks import bandpass
-from rufmatch import tech
+from rufmatch import place, tech
 from rufmatch.place import Region
 from rufmatch.primitives import current_mirror
 from rufmatch.primitives.current_mirror import PMOS_MODELS, mirror_group
@@ -80,7 +79,7 @@ def placed_region(design, kind, row_width):
     pmos = kind == "pmos"
     devices = [d for d in block["devices"] if (d["model"] in PMOS_MODELS) == pmos]
     rail = "vdd" if pmos else "vss"
-    rows, held = bandpass._rows(None, devices, rail, "bottom" if pmos else "top", row_width, block["matched"])
+    rows, held = place.device_rows(None, devices, rail, "bottom" if pmos else "top", row_width, block["matched"])
     region = Region(kind, "ntap" if pmos else "ptap", rail, rows, "bottom" if pmos else "top", held)
     region.place(Sketch(), 0, 0, {gap: sorted(nets) for gap, nets in region.gap_nets().items()})
     return region, held
@@ -146,7 +145,7 @@ def test_exact_group_needs_one_unit_size(design, stand_in):
 @pytest.mark.parametrize("ratio,odd,rows", [(0.3, True, 1), (1.9, True, 1), (2.0, True, 3), (4.2, True, 5),
                                             (8.2, True, 9), (0.3, False, 1), (2.4, False, 2), (4.6, False, 5)])
 def test_mirror_rows_take_odd_counts(ratio, odd, rows):
-    assert bandpass.mirror_rows(ratio, odd) == rows
+    assert place.mirror_rows(ratio, odd) == rows
 
 
 class FakeRow:
@@ -177,26 +176,26 @@ def test_held_gap_outside_the_rows_fails():
 @pytest.mark.parametrize("shift", [1, -1])
 def test_centroid_check_catches_one_nm(shift):
     labels = [("A", 0, 0), ("A", 10, 10), ("B", 5, 5)]
-    bandpass._check_centroids([["A", "B"], ["B", "A"]], labels)
+    place.check_centroids([["A", "B"], ["B", "A"]], labels)
     moved = labels[:2] + [("B", 5 + shift, 5)]
     for names in (["A", "B"], ["B", "A"]):
         print(f"B moved by {shift} nm, group {names}")
         with pytest.raises(ValueError):
-            bandpass._check_centroids([names], moved)
+            place.check_centroids([names], moved)
 
 
 def test_centroid_check_fails_without_units():
     with pytest.raises(ValueError):
-        bandpass._check_centroids([["A", "B"]], [("A", 0, 0)])
+        place.check_centroids([["A", "B"]], [("A", 0, 0)])
 
 
 def test_matched_group_must_be_a_whole_layout_group(design):
     devices = design["bandpass"]["devices"]
-    bandpass._check_matched(design["bandpass"]["matched"], devices)
+    place.check_matched(design["bandpass"]["matched"], devices)
     for names in (["MP0", "MP1", "MP2"], ["MP0", "MP1", "MP2", "MP3", "MN0"], ["MP0", "MP1", "MP2", "MP3", "MX9"]):
         print(f"matched {names} must fail")
         with pytest.raises(ValueError):
-            bandpass._check_matched([names], devices)
+            place.check_matched([names], devices)
 
 
 def built_labels():

@@ -1,4 +1,5 @@
 """Power-up by a ramp, then Newton from its end"""
+import json
 import os
 import subprocess
 import sys
@@ -60,6 +61,20 @@ def test_a_deck_without_title_control_or_ramp_is_refused(text, reason):
         powerup.split_deck(text)
 
 
+def test_the_solve_holds_ramped_sources_at_their_dc_value():
+    print("dropping the ramps of the diode bench")
+    _, circuit, _ = powerup.split_deck((CASES / "diode_bench.sp").read_text())
+    held = powerup.held(circuit + ["iin 0 bp dc 0 sin(0 1n 1k)"])
+    assert held[:2] == ["vdd vdd 0 dc {vdd}", "ibias ibias 0 dc 1n"]
+    assert held[2:] == circuit[2:] + ["iin 0 bp dc 0 sin(0 1n 1k)"]
+
+
+def test_a_ramped_source_without_a_dc_value_is_refused():
+    print("splitting a deck whose supply ramps without a dc value")
+    with pytest.raises(PowerUpError, match="dc value"):
+        powerup.split_deck("* t\nvdd vdd 0 pwl(0 0 {ramp} {vdd})\n.control\nop\n.endc\n.end\n")
+
+
 def test_the_last_point_of_a_raw_file_is_read():
     print("reading the last point of a raw file")
     point = powerup.last_point(RAW)
@@ -113,7 +128,7 @@ def test_the_bandpass_bias_diode_has_ten_stacks():
 def test_a_diode_solves_from_its_ramp_as_from_the_ladder(tmp_path):
     print("powering the test diode up, then solving it by Newton")
     figures = powerup.solve(CASES / "diode_bench.sp", header(tmp_path), CASES / "diode_cell.spice",
-                            tmp_path / "ramp", "biascell", diode="ibias")
+                            tmp_path / "ramp", "biascell", diode="ibias", cache=None)
     values = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in figures}
     print(f"  {values}")
     assert abs(values["bias_diode_na"] - 1.0) < 0.01
@@ -127,13 +142,26 @@ def test_a_diode_solves_from_its_ramp_as_from_the_ladder(tmp_path):
     assert abs(values["ibias_v"] - ladder["ibias_v"]) < 1e-6
 
 
+def test_a_transient_after_the_solve_keeps_the_supply(tmp_path):
+    print("solving the test diode, then running a transient from the solved point")
+    figures = powerup.solve(CASES / "diode_held_bench.sp", header(tmp_path), CASES / "diode_cell.spice",
+                            tmp_path / "ramp", "biascell", cache=tmp_path / "cache")
+    values = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in figures}
+    print(f"  {values}")
+    assert values["low_vdd_v"] == pytest.approx(1.2, abs=1e-9)
+    assert values["moved_uv"] < 1.0
+
+
 def test_a_bench_without_an_operating_point_fails(tmp_path):
     print("powering up a current source into a capacitor")
     with pytest.raises(PowerUpError) as error:
         powerup.solve(CASES / "no_solution_bench.sp", header(tmp_path), CASES / "diode_cell.spice",
-                      tmp_path / "ramp", "biascell")
+                      tmp_path / "ramp", "biascell", cache=tmp_path / "cache")
     print(f"  {error.value}")
-    assert "Transient op started" not in (tmp_path / "ramp" / "solve.out").read_text()
+    assert "no solution by Newton from the end of any ramp: 10 ms" in str(error.value) and "; 40 ms:" in str(error.value)
+    logs = list((tmp_path / "ramp").rglob("start.out"))
+    assert logs and not any("Transient op started" in log.read_text() for log in logs)
+    assert not list((tmp_path / "cache").glob("*.json"))
 
 
 def driver(folder, **env):
@@ -161,3 +189,146 @@ def test_the_driver_fails_without_its_inputs(tmp_path):
                     SIGNOFF_DIR=tmp_path)
     print(f"  {result.stderr.strip().splitlines()[-1]}")
     assert result.returncode != 0 and result.stdout == ""
+
+
+def sample_header(folder, number, corner="tt", temp=27):
+    """A mismatch sample's header as signoff writes it."""
+    path = folder / f"sample_{number}.spice"
+    text = header(folder, corner, temp).read_text()
+    text = text.replace(f"* {corner}\n", f"* {corner} sample {number}\n").replace(f"mos_{corner}\n", f"mos_{corner}_mismatch\n")
+    path.write_text(text.replace(".param vdd", f".option seed={number}\n.param vdd"))
+    return path
+
+
+def diode(head, folder, cache):
+    figures = powerup.solve(CASES / "diode_bench.sp", head, CASES / "diode_cell.spice", folder, "biascell",
+                            diode="ibias", cache=cache)
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in figures}
+
+
+def test_samples_of_a_corner_start_from_one_nominal_point(tmp_path):
+    print("solving two samples of tt and the nominal of ss with one cache")
+    cache = tmp_path / "cache"
+    first = diode(sample_header(tmp_path, 1), tmp_path / "one", cache)
+    second = diode(sample_header(tmp_path, 2), tmp_path / "two", cache)
+    print(f"  sample 1 {first}, sample 2 {second}")
+    assert len(list(cache.glob("*.json"))) == 1
+    assert list((tmp_path / "one").rglob("ramp.raw")) and not list((tmp_path / "two").rglob("ramp.raw"))
+    assert first["ibias_v"] != second["ibias_v"]
+    diode(header(tmp_path, "ss"), tmp_path / "ss", cache)
+    assert len(list(cache.glob("*.json"))) == 2
+
+
+def test_a_sample_solves_as_from_its_own_ramp(tmp_path):
+    print("solving one sample from the nominal point and from its own ramp")
+    shared = diode(sample_header(tmp_path, 3), tmp_path / "shared", tmp_path / "cache")
+    own = diode(sample_header(tmp_path, 3), tmp_path / "own", None)
+    print(f"  from the nominal {shared}, own ramp {own}")
+
+    # Newton stops within reltol (1e-5) of 0.6 V of the solution, whichever side it comes from
+    assert abs(shared["ibias_v"] - own["ibias_v"]) < 1e-5
+    assert abs(shared["bias_diode_na"] - own["bias_diode_na"]) < 1e-3
+
+
+@pytest.mark.parametrize("planted, expected", [
+    (1, ["ramp", "start", "solve", "solve"]),
+    (2, ["ramp", "start", "solve", "solve", "ramp", "start", "solve"])])
+def test_a_sample_that_fails_from_the_nominal_points_is_ramped(tmp_path, monkeypatch, planted, expected):
+    print(f"failing the first {planted} solves of a sample")
+    calls = []
+    real = powerup.run
+
+    def failing(deck, folder, name):
+        calls.append((Path(folder).name, name))
+        if name == "solve" and sum(1 for call in calls if call[1] == "solve") <= planted:
+            raise PowerUpError("no convergence, as planted by the test")
+        return real(deck, folder, name)
+
+    monkeypatch.setattr(powerup, "run", failing)
+    values = diode(sample_header(tmp_path, 4), tmp_path / "run", tmp_path / "cache")
+    print(f"  runs {calls}")
+    assert [name for _, name in calls] == expected
+    assert abs(values["bias_diode_na"] - 1.0) < 0.01
+
+
+def test_a_nominal_run_that_fails_from_both_points_fails(tmp_path, monkeypatch):
+    print("failing every solve of a nominal run after its start is cached")
+    diode(header(tmp_path), tmp_path / "first", tmp_path / "cache")
+    real = powerup.run
+
+    def failing(deck, folder, name):
+        if name == "solve":
+            raise PowerUpError("no convergence, as planted by the test")
+        return real(deck, folder, name)
+
+    monkeypatch.setattr(powerup, "run", failing)
+    with pytest.raises(PowerUpError, match="no solution from the nominal starting points: no convergence, as planted"):
+        diode(header(tmp_path), tmp_path / "second", tmp_path / "cache")
+    assert not list((tmp_path / "second").rglob("ramp.raw"))
+
+
+@pytest.mark.parametrize("damage", ["garbled", "foreign key", "no nodes", "no guess", "bad voltage"])
+def test_a_damaged_start_cache_fails(tmp_path, damage):
+    print(f"solving a sample on a start cache with {damage}")
+    cache = tmp_path / "cache"
+    diode(sample_header(tmp_path, 1), tmp_path / "first", cache)
+    path = next(cache.glob("*.json"))
+    record = json.loads(path.read_text())
+    if damage == "garbled":
+        path.write_text(path.read_text()[:40])
+    elif damage == "foreign key":
+        path.write_text(json.dumps(dict(record, key="0" * 64)))
+    elif damage == "no nodes":
+        path.write_text(json.dumps(dict(record, nodes={})))
+    elif damage == "no guess":
+        path.write_text(json.dumps({k: v for k, v in record.items() if k != "guess"}))
+    else:
+        nodes = dict(record["nodes"])
+        nodes[next(iter(nodes))] = "nan"
+        path.write_text(json.dumps(dict(record, nodes=nodes)))
+    with pytest.raises(PowerUpError, match="cache") as error:
+        diode(sample_header(tmp_path, 2), tmp_path / "second", cache)
+    print(f"  {error.value}")
+
+
+def test_a_missing_start_cache_is_rebuilt(tmp_path):
+    print("removing the start cache between two samples")
+    cache = tmp_path / "cache"
+    diode(sample_header(tmp_path, 1), tmp_path / "first", cache)
+    next(cache.glob("*.json")).unlink()
+    diode(sample_header(tmp_path, 2), tmp_path / "second", cache)
+    assert list((tmp_path / "second").rglob("ramp.raw"))
+
+
+def test_netlists_that_differ_in_comments_share_a_start(tmp_path):
+    print("solving one corner on two copies of the netlist that differ in their first comment only")
+    cache = tmp_path / "cache"
+    text = (CASES / "diode_cell.spice").read_text()
+    for bench in ("ac", "op"):
+        netlist = tmp_path / f"{bench}.spice"
+        netlist.write_text(f"* The cells of bench {bench}\n" + text)
+        powerup.solve(CASES / "diode_bench.sp", header(tmp_path), netlist, tmp_path / bench, "biascell", cache=cache)
+    assert len(list(cache.glob("*.json"))) == 1
+    changed = tmp_path / "changed.spice"
+    changed.write_text(text.replace("Rpiece ibias ibias__piece1 10", "Rpiece ibias ibias__piece1 20"))
+    powerup.solve(CASES / "diode_bench.sp", header(tmp_path), changed, tmp_path / "changed", "biascell", cache=cache)
+    assert len(list(cache.glob("*.json"))) == 2
+
+
+def test_the_simulator_fingerprint_follows_the_kit_files(tmp_path, monkeypatch):
+    print("fingerprinting a copy of a kit's ngspice folder before and after one model file changes")
+    models = tmp_path / "kit" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "cornerMOShv.lib").write_text(".lib mos_tt\n.endl mos_tt\n")
+    (models.parent / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setattr(spice, "kit_root", lambda: tmp_path / "kit")
+    powerup.simulator.cache_clear()
+    first = powerup.simulator()
+    powerup.simulator.cache_clear()
+    assert powerup.simulator() == first
+    (models / "cornerMOShv.lib").write_text(".lib mos_tt\n* changed\n.endl mos_tt\n")
+    powerup.simulator.cache_clear()
+    second = powerup.simulator()
+    powerup.simulator.cache_clear()
+    print(f"  {first[:12]} then {second[:12]}")
+    assert second != first

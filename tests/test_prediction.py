@@ -14,31 +14,31 @@ def test_prediction_matches_schematic_at_tt(design, run_folder):
 
     # add the sizing's wiring allowance to the schematic, so that both see the same capacitance
     wiring = f"cwiring1 n1 vss {values['wiring_n1']:.4e}\ncwiring2 bp vss {values['wiring_bp']:.4e}\n"
-    deck = simulate.bench_deck(design["bandpass"], "bandpass", BENCH).replace(".ends bandpass", wiring + ".ends bandpass")
-    print("running the ac bench on the bandpass schematic with its wiring allowance at tt")
+    deck = simulate.bench_deck(design["channel"], "channel", BENCH).replace(".ends channel", wiring + ".ends channel")
+    print("running the ac bench on the channel schematic with its wiring allowance at tt")
     simulated = spice.run(deck, run_folder, "ac")
-    predicted = design["cells"]["bandpass"]["tt"]
+    predicted = design["predictions"]["tt"]
     for key in simulate.TOLERANCE:
         print(f"  {key}: predicted {predicted[key]:.4g}, simulated {simulated[key]:.4g}")
     assert simulate.misses(predicted, simulated) == {}
 
 
 def test_swapped_capacitors_are_caught(design, run_folder):
-    block = copy.deepcopy(design["bandpass"])
+    block = copy.deepcopy(design["channel"])
     caps = {c["name"]: c for c in block["caps"]}
     caps["C1"]["plus"], caps["C2"]["plus"] = caps["C2"]["plus"], caps["C1"]["plus"]
-    print("running the ac bench with C1 and C2 swapped")
-    simulated = simulate.run_bench(block, "bandpass", BENCH, run_folder)
-    assert "q" in simulate.misses(design["cells"]["bandpass"]["tt"], simulated)
+    print("running the ac bench on the channel with C1 and C2 swapped")
+    simulated = simulate.run_bench(block, "channel", BENCH, run_folder)
+    assert "q" in simulate.misses(design["predictions"]["tt"], simulated)
 
 
 def test_doubled_bias_current_is_caught(design, run_folder):
-    block = copy.deepcopy(design["bandpass"])
+    block = copy.deepcopy(design["channel"])
     mirror = {d["name"]: d for d in block["devices"]}
     mirror["MN1"]["units"] *= 2
-    print("running the ac bench with I_E0 doubled")
-    simulated = simulate.run_bench(block, "bandpass", BENCH, run_folder)
-    assert simulate.misses(design["cells"]["bandpass"]["tt"], simulated)
+    print("running the ac bench on the channel with I_E0 doubled")
+    simulated = simulate.run_bench(block, "channel", BENCH, run_folder)
+    assert simulate.misses(design["predictions"]["tt"], simulated)
 
 
 def test_misses_just_past_each_tolerance():

@@ -73,3 +73,25 @@ def test_empty_track_keeps_its_place():
     channel = Channel("test")
     channel.place(0, ["a", None, "b"])
     assert channel.tracks["b"] - channel.tracks["a"] == 2 * (channel_height(2) - channel_height(1))
+
+
+def test_single_pin_runs_to_its_end():
+    sketch = Sketch()
+    channel = Channel("test")
+    channel.place(0, ["a"])
+    channel.add(Pin("a", 0, 3000, "top", 2))
+    print("a single pin with an end at 5000 nm")
+    channel.draw(sketch, {}, {"a": 5000})
+    assert merged(sketch, "Metal3").bbox().right == 5150
+    assert merged(sketch, "Via3").is_empty()
+
+
+def test_end_leaves_a_track_of_two_pins_alone():
+    sketch = Sketch()
+    channel = Channel("test")
+    channel.place(0, ["a"])
+    channel.add(Pin("a", 0, 3000, "top", 2))
+    channel.add(Pin("a", 2000, 3000, "top", 2))
+    print("two pins and an end at 5000 nm")
+    channel.draw(sketch, {}, {"a": 5000})
+    assert merged(sketch, "Metal3").bbox().right == 2150

@@ -2,6 +2,7 @@
 import argparse
 import collections
 import dataclasses
+import importlib
 import itertools
 import json
 import math
@@ -533,11 +534,24 @@ def worst(spreads):
     return max(ordered, key=lambda s: s.squared)
 
 
+def block_of(design, name):
+    """The cell's schematic as its block file reads it from the design, so that a planted change reaches the check;
+    a cell without a block file is the design's block of its name."""
+    try:
+        module = importlib.import_module(f"blocks.{name}")
+    except ModuleNotFoundError:
+        if name not in design:
+            raise CentroidError(f"the design has no block {name}, and no block file names it") from None
+        return design[name]
+    try:
+        return module.schematic(design)
+    except KeyError as error:
+        raise CentroidError(f"the design has no block {name} ({error})") from None
+
+
 def check_cell(design, name, gds_dir):
     """Print and return the spreads of one cell's matched groups."""
-    if name not in design:
-        raise CentroidError(f"the design has no block {name}")
-    block = design[name]
+    block = block_of(design, name)
     groups = matched_groups(block)
     path = Path(gds_dir) / f"{name}.gds"
     print(f"centroid: {name} from {path}, {len(groups)} matched groups")

@@ -78,7 +78,7 @@ FIRST_GUESS = {
     "t1c": {"w": 4.0, "l": 1.0},
     "t2": {"w": 0.3, "l": 10.0},
     "cap_unit": 10.0, "c1_units": 10, "c2_units": 40,
-    # wiring capacitance of node 1 and node 2 to other nets, from the extracted layout;
+    # wiring capacitance of node 1 and node 2 to other nets, from the extracted channel;
     # tests/after_signoff/test_extracted_wiring.py holds it within 25 % of the last sign-off run
-    "wiring_n1": 43e-15, "wiring_bp": 164e-15,
+    "wiring_n1": 60e-15, "wiring_bp": 171e-15,
 }

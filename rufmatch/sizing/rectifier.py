@@ -19,7 +19,7 @@ def rectifier(v):
     unit_p = v["pmos_unit"]
     return [
         # V-I stage: T5 copies T1 on its gate and source, T6 copies the bias
-        mos("T5", HV, v["t1"], v["t5_units"], "r", "bp", "vss", "vss"),
+        mos("T5", HV, v["t1"], v["t5_units"], "r", "bp", "vss", "vss", "T1"),
         mos("T6", PMOS, unit_p, v["t6_units"], "p6", "ibias", "vdd", "vdd", "pmirror"),
         mos("T6C", PMOS, v["t6c"], 1, "r", "vpc", "p6", "vdd", "pcascode"),
 
@@ -45,11 +45,16 @@ def lowpass(v):
     return devices, caps
 
 
+# Devices whose units share one centroid in the channel: the bias copies share the diode's array
+MATCHED = [["MP0", "MP1", "MP2", "MP3", "T6", "MPK"], ["MN0", "MN1"], ["T1", "T5"], ["T7", "T8"], ["MR0", "MR1"]]
+
+
 def channel(v):
     """The whole channel: the bandpass, the rectifier and the lowpass on one bias diode."""
     first = bandpass.block(v)
     devices, caps = lowpass(v)
-    return {"ports": PORTS, "devices": first["devices"] + rectifier(v) + devices, "caps": first["caps"] + caps}
+    return {"ports": PORTS, "devices": first["devices"] + rectifier(v) + devices, "caps": first["caps"] + caps,
+            "matched": [list(names) for names in MATCHED]}
 
 
 def currents(v):

@@ -29,9 +29,9 @@ def design():
 
 
 @pytest.fixture(scope="session")
-def extracted_bandpass():
-    """The bandpass netlist with parasitics that the sign-off benches simulated."""
-    path = RUN / "netlists" / "bandpass.spice"
+def extracted_channel():
+    """The channel netlist with parasitics that the sign-off benches simulated."""
+    path = RUN / "netlists" / "channel.spice"
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing: run signoff first")
     return path.read_text()

@@ -8,8 +8,8 @@ TOLERANCE = 0.25
 COUPLING_MOST_F = 3e-15
 
 
-def test_allowance_matches_extraction(design, extracted_bandpass):
-    text = extracted_bandpass
+def test_allowance_matches_extraction(design, extracted_channel):
+    text = extracted_channel
     for net, key in (("n1", "wiring_n1"), ("bp", "wiring_bp")):
         total, _ = wiring.node_capacitance(text, net)
         allowance = design["values"][key]
@@ -17,7 +17,7 @@ def test_allowance_matches_extraction(design, extracted_bandpass):
         assert abs(total / allowance - 1) <= TOLERANCE
 
 
-def test_node_one_and_two_stay_apart(extracted_bandpass):
-    coupling = wiring.node_capacitance(extracted_bandpass, "n1")[1].get("bp", 0.0)
+def test_node_one_and_two_stay_apart(extracted_channel):
+    coupling = wiring.node_capacitance(extracted_channel, "n1")[1].get("bp", 0.0)
     print(f"  n1 to bp: {coupling * 1e15:.3f} fF")
     assert coupling <= COUPLING_MOST_F

@@ -1,0 +1,26 @@
+"""Zero shift and ripple benches of the channel"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rufmatch.powerup import PowerUpError  # noqa: E402
+from rufmatch.shift import BENCHES, ShiftError, bench_lines  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=BENCHES)
+    args = parser.parse_args()
+
+    # run the bench and print its figures
+    try:
+        lines = bench_lines(args.bench, os.environ)
+    except (ShiftError, PowerUpError, OSError) as error:
+        sys.exit(f"{args.bench}: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
