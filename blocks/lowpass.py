@@ -1,5 +1,5 @@
 """Log-domain lowpass"""
-from rufmatch.netlist import part
+from rufmatch.netlist import channel_part
 
 PORTS = ["vdd", "vss", "ibias", "out"]
 
@@ -9,9 +9,7 @@ DEVICES = ("MPK", "T9", "CO")
 
 def schematic(design):
     """The lowpass devices and Co as sized for the channel in the design file."""
-    if "channel" not in design:
-        raise KeyError("the design file has no 'channel' block")
-    return part(design["channel"], DEVICES, PORTS)
+    return channel_part(design, DEVICES, PORTS)
 
 
 def layout(design, out, caps="over"):

@@ -1,5 +1,5 @@
 """Half-wave rectifier"""
-from rufmatch.netlist import part
+from rufmatch.netlist import channel_part
 
 PORTS = ["vdd", "vss", "ibias", "vpc", "bp", "out"]
 
@@ -9,9 +9,7 @@ DEVICES = ("T5", "T6", "T6C", "T7", "T8", "MR0", "MR1")
 
 def schematic(design):
     """The rectifier's devices as sized for the channel in the design file; the bias and cascode gates are ports."""
-    if "channel" not in design:
-        raise KeyError("the design file has no 'channel' block")
-    return part(design["channel"], DEVICES, PORTS)
+    return channel_part(design, DEVICES, PORTS)
 
 
 def layout(design, out, caps="over"):

@@ -41,16 +41,22 @@ First review of the plan
        ``tests/test_rectify.py`` runs an ngspice op of the channel schematic
        at ff and 70 C and holds I7 at rest below 1 % of I_K (0.88 % in the
        ``make`` run of the sizing study). The design file records I7 at rest
-       at every corner and temperature. The zero_shift row waits for the
-       whole channel (order of work, step 5).
+       at every corner and temperature. On the extracted channel,
+       ``tests/after_signoff/test_rest_leakage.py`` solves the op bench at ff,
+       70 C and 1.2 V and reads T7's current (0.882 % of I_K on the netlist of
+       this issue's sign-off runs). The zero_shift
+       row in ``signoff run``, on the extracted channel.
    * - R4
      - gain_sigma is read at 1043.35 Hz, on the skirt at ss and ff.
      - The sizing code predicts the gain sigma at each corner's own f0 by
        sampling its transfer function with drawn mirror errors, and sizes both
        mirrors for 0.5 dB. The gain_sigma row at tt, ss and ff, in ``signoff
        run``. ``tests/after_signoff/test_gain_sigma.py`` holds the prediction
-       within a factor of 1.5 of the 40-sample sigma of the run at every
-       corner.
+       within a factor of 1.5 of the 40-sample sigma of the run at ss and ff
+       (ratios 0.78 and 0.79 on the whole channel). At tt the prediction reads
+       0.060 dB against 0.102 dB (ratio 0.59), and the test lists tt as a
+       known miss, because the samples' f0 spreads by 1.07 % where the
+       study's mirror and MIM errors give less. The cause is not found.
    * - R5
      - zero_shift at ss: the tone falls on the skirt and the full-scale tone
        compresses the node 2 swing.
@@ -60,8 +66,12 @@ First review of the plan
        drives the rectifier and lowpass schematic with that period, chooses
        the dead zone, T9 and the gain for a predicted zero_shift of 5 % or less
        at 3 sigma at every corner (4.8 % at ss), and records the predictions
-       in the design file. The zero_shift row itself waits for the shift
-       bench and the whole channel (order of work, step 5).
+       in the design file. The zero_shift row at tt, ss and ff, with 40
+       samples each, in ``signoff run`` on the extracted channel, and
+       ``tests/after_signoff/test_tone_shift.py``, which holds the shift
+       bench's nominal tone shift at tt within a factor of 1.5 of the study's
+       large-signal prediction (50.82 mV against 56.34 mV in this issue's
+       sign-off runs).
    * - R6
      - The CI estimate was made for 8 cores; on 2 cores it is about 115
        minutes.
@@ -76,14 +86,22 @@ First review of the plan
      - T9 is an hv array shaped for a rest output of at least 0.22 V at ff
        and 70 C. The sizing study records the rest output at every corner and
        temperature (0.27 V to 0.47 V). The op bench of the whole channel
-       waits for step 5 of the order of work.
+       prints the output level (out_v) at every corner and crossing of
+       ``signoff run``.
    * - M1
      - The models are valid only up to L = 10 um.
      - ``tests/test_netlist.py`` reads every built netlist for a length over
        10 um, and the writer refuses one.
    * - M2
      - The nominal tone cache can go stale or be read half-written.
-     - Not built yet: the shift bench (order of work, step 3).
+     - The cache (``rufmatch/nominal.py``) is keyed by a hash of the plain
+       header, the netlist without its comment lines, the bench decks, the
+       code and a fingerprint of ngspice and the kit's ngspice files. It is
+       written to a temporary file and renamed, under an exclusive lock that
+       the other runs of the key wait on. ``tests/test_shift.py`` holds that
+       a stale key, a garbled file, a missing field and a failed run fail or
+       are rebuilt, never read as a number, and that four waiting runs read
+       one cache.
    * - M3
      - An lv NMOS output device leaks 26.5 nA when off at ff.
      - Not built yet: the buffer (order of work, step 6).
@@ -103,11 +121,13 @@ Second review of the plan
        the rectified current from I_K: the output falls under signal where it
        should rise. zero_shift and lowpass_ripple divide by this shift and pass
        with the wrong sign.
-     - The sizing study's schematic turns T8's current round through a PMOS
-       mirror (MR0, MR1) into the output node, and its tone runs refuse an
-       output that does not rise (``tests/test_rectify.py`` feeds them a
-       falling one). The shift and tone benches with their sign rule are on
-       the pending list under the rectifier, the tone bench and zero_shift.
+     - The channel turns T8's current round through a PMOS mirror (MR0, MR1)
+       into the output node, and the study's tone runs refuse an output that
+       does not rise (``tests/test_rectify.py`` feeds them a falling one). The
+       shift and tone benches exit non-zero unless the nominal tone output
+       lies above the rest output: ``tests/test_shift.py`` runs both with the
+       tone output equal to the rest output and 1 uV below it, which fail,
+       and 1 uV above, which passes. The zero_shift row in ``signoff run``.
    * - S2
      - The lowest supply is never run at the slow, cold corner, where headroom
        is least.
@@ -234,7 +254,12 @@ was changed as each row says.
    * - P2
      - A cache key that hashes the whole sample header reruns the tone for
        every sample.
-     - Not built yet: the shift bench (order of work, step 5).
+     - The key drops the header's comment and seed lines, replaces every
+       mismatch section by its plain one, and drops the netlist's comment
+       lines, in which signoff names the bench. ``tests/test_shift.py`` holds
+       that two samples of one corner and its nominal share a key, that the
+       shift and tone benches of one corner share it, and that two corners,
+       temperatures, supplies or netlists do not.
    * - P3
      - The first-order gain-sigma prediction reads about half the measured
        sigma at tt, where the tone sits near the peak.
@@ -253,7 +278,12 @@ was changed as each row says.
        together at 10 Hz.
    * - P5
      - A fault planted in the sizing source is sized away by the next round.
-     - Not built yet: the faults of the whole channel (order of work, step 5).
+     - Both faults are patches of ``blocks/channel.py``, where the channel
+       reads the design file, and their build remakes only the channel's
+       netlist and GDS. mirror_doubled doubles the I_E0 mirror's output (MN1)
+       and c1_halved halves C1. Both fail spec:centre_frequency in ``signoff
+       run`` (f0 from 1310 Hz to 1591 Hz, and from 1303 Hz to 1578 Hz, in the
+       faults-only run of this issue).
 
 The transient fallback
 ----------------------
@@ -317,3 +347,81 @@ the ladder, and at reltol 1e-4 or less both read 949.9 Hz. The benches
 therefore solve at reltol 1e-5, abstol 1 fA and vntol 10 nV, and the sign-off
 figures of the repair differ from those before it by up to 0.1 % in Q and
 0.3 % in f0. The sizing study's runs keep ngspice's default tolerances.
+On the whole channel these tolerances were relaxed to abstol 0.1 pA and vntol
+1 uV, because Newton circled at the solution (the page of changes, Solve
+tolerances of the whole channel).
+
+Review of the whole channel's sign-off
+--------------------------------------
+
+The changes of the whole channel (mismatch samples solved from the nominal
+point of their corner, a longer ramp where Newton fails, one nominal tone for
+the shift and tone benches, the channel as the one sign-off cell with benches,
+and the 7 by 9 PMOS grid with MPK at its centre) were reviewed by one reviewer
+who saw only the specification, the plan and the page of changes. The
+reviewer ran short ngspice decks of its own circuits on the kit's models, with
+its own unit sizes, so its figures are for those sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - E1
+     - A one-unit MPK copies I_K with about three times the sigma of I_D0. In
+       the reviewer's sizes (11.5 um2 units) that alone gave a rest output
+       sigma of 1.28 mV, 7 % to 11 % of the tone shift at 3 sigma.
+     - serious
+     - The channel's unit is 60 um2 (three 2 um / 10 um segments), and the
+       sizing study's output sigma counts MPK against MP0 and T9
+       (``output_sigma`` in ``rufmatch/sizing/rectify.py``). The zero_shift
+       row in ``signoff run`` measures the whole spread on the extracted
+       channel with 40 samples at each corner.
+   * - E2
+     - The dead zone depends on four devices (T6 against MP1, T5 against T1),
+       not two, and one sample whose T7 conducts at rest fails the row.
+     - serious
+     - The study's dead zone already takes the sigma of all four devices
+       (``dead_zone`` in ``rufmatch/sizing/rectify.py``, 4.8 sigma at every
+       corner). The shift bench now prints the rectifier node of every sample
+       (r_v), so a sample with T7 on at rest shows in its log
+       (``test_a_sample_prints_its_rectifier_node_and_needs_it``).
+   * - E3
+     - Sample 27 of tt and ss, which solved only from the nominal point, was
+       not compared with an independent solve.
+     - minor
+     - Both were solved once more from their own ramps (10 ms, then 40 ms).
+       The ac figures agree within 3 parts in 10^6 (tt f0 1022.051 Hz against
+       1022.049 Hz) and the rest output to the printed digits (0.385793 V at
+       tt, 0.429251 V at ss). ``test_a_sample_solves_as_from_its_own_ramp`` in
+       ``tests/test_powerup.py`` holds the same on a test diode.
+   * - E4
+     - The cache keys do not see a kit or simulator change in place.
+     - minor
+     - Both keys now hold a fingerprint of ``ngspice --version`` and every file
+       of the kit's ngspice folder (models, compiled devices, init file).
+       ``test_the_simulator_fingerprint_follows_the_kit_files``.
+   * - E5
+     - The start-point cache was given no lock, atomic write or failure on an
+       unreadable file.
+     - minor
+     - It uses the same routine as the tone cache (``rufmatch/nominal.py``).
+       ``test_a_damaged_start_cache_fails`` and
+       ``test_a_missing_start_cache_is_rebuilt`` in ``tests/test_powerup.py``.
+   * - E6
+     - The bandpass that is still built has the 5 by 9 grid, not the channel's
+       7 by 9, and a doubled MP1 would not fit the full 7 by 9 grid.
+     - minor
+     - The centroid check runs on the channel as well as on the bandpass
+       (``make centroid``, 0.000 nm for all five groups of the channel). The
+       bandpass stays a built cell of the library. The doubled-mirror fault
+       doubles MN1 (the I_E0 mirror), and its build passes in ``signoff run``.
+
+The reviewer found no sample that reached a different state or stopped short
+from the nominal point, no wrong point accepted after a short ramp, and no key
+collision between corners, temperatures or supplies. It noted that a crossing
+run at 27 C names its temperature differently from the nominal, and so ramps
+on its own.

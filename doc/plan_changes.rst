@@ -73,17 +73,34 @@ extracted channel a ramp and its solve take about 13 s of CPU time, so the
 CPU time in the first whole sign-off run, which CI cannot spend on 2 cores.
 
 Each corner's nominal point is now powered up by the ramp and solved by Newton
-once, and kept under ``build/cache/start/``. Its key is a hash of the corner's
+once, and kept under ``build/cache/start/`` with the ramp's end that Newton
+converged from. Its key is a hash of the corner's
 header with the mismatch sections replaced by their plain ones (the comment and
 seed lines removed), the netlist, the bench's circuit and the power-up code.
-Every run of that corner, its mismatch samples included, then solves its own
-circuit by Newton from that point, with the fallback still off. A sample that
-does not converge from there is ramped and solved on its own. A nominal run and
-a crossing run have their own key, so each of them is ramped as before.
+A mismatch sample of that corner solves its own circuit by Newton from the
+solved point, then from the ramp's end, with the fallback still off, and a
+sample that converges from neither is ramped and solved on its own. A nominal
+run starts from the ramp's end first, which repeats the solve that converged,
+because Newton started at the solved point itself did not always converge
+(below). A nominal run and a crossing run have their own key, so each of them
+is ramped as before.
 
 In the first whole run, samples 27 of tt and ss did not solve by Newton from the
 end of their own 10 ms ramps. From the nominal point both solve, and sample 26
 of tt gives the same f0, Q and gain to the printed digits either way.
+
+Solve tolerances of the whole channel
+-------------------------------------
+
+The kit's MIM unit puts 55 mOhm in series with each capacitor, so the nodes of
+C1, C2 and Co carry a conductance of about 18 S beside nanoampere devices. At
+abstol 1 fA the rounding on those nodes keeps Newton from converging at some
+points, even when it starts at the solution. At ss, 0 C and 1.2 V a solve from
+the solved point of the same circuit ran out of iterations at abstol 1 fA and
+10 fA and converged at 0.1 pA. The benches therefore solve at reltol 1e-5,
+abstol 0.1 pA and vntol 1 uV. On that point and on an ac sample at tt the rest
+output, node 2, f0, Q and the gain at 1043.35 Hz came out the same to the
+printed digits at both tolerances.
 
 A longer ramp where Newton fails
 --------------------------------

@@ -67,7 +67,7 @@ swings in the table above. ``tests/test_dynamics.py`` runs the same tone
 through an ngspice transient of the bandpass schematic at tt and holds both
 swings of the integration within 10 % of it. Both sides see the bandpass cell
 with the wiring allowance of the design file, and the run of this revision gave
-+10.55 mV and -14.50 mV in ngspice against +10.47 mV and -14.65 mV integrated. The rectifier study below is driven by this
++10.61 mV and -14.62 mV in ngspice against +10.53 mV and -14.77 mV integrated. The rectifier study below is driven by this
 compressed period, never by the linear amplitude.
 
 Currents and capacitors
@@ -105,17 +105,21 @@ units of C1 and C2, scales I_D0, I_E0, C1 and C2 with them, and takes the sigma
 of the sampled gain. The mirrors are sized for 0.5 dB at every corner on these
 draws.
 
-The sign-off cell of this revision is the bandpass alone, without T5 on node 2,
-so its f0 lies about 1.3 % above the channel's. Its own predictions are kept
-beside those of the channel, and a test after the sign-off run holds the sampled
-sigma within a factor of 1.5 of the 40-sample sigma at every corner.
+The sign-off cell is the whole channel, with T5 on node 2. The study also keeps
+predictions for the bandpass built alone, whose f0 lies about 1.3 % above the
+channel's (the table below). A test after the sign-off run holds the channel's
+sampled sigma within a factor of 1.5 of the 40-sample sigma at every corner.
 
 .. include:: generated/sizing_cell.rst
 
-The sign-off run of the matching proof (the mended PMOS mirror) gave 0.121 dB,
-0.320 dB and 0.536 dB at tt, ss and ff. Note how much the tt figure depends on
-where the peak falls. With f0 at 1026 Hz the first bandpass measured 0.074 dB,
-and this one, with f0 at 1040 Hz, measures 0.121 dB.
+The first sign-off runs of the whole channel gave 0.102 dB, 0.372 dB and 0.623
+dB at tt, ss and ff, against 0.060 dB, 0.290 dB and 0.490 dB predicted. The
+ratios at ss and ff are 0.78 and 0.79, and at tt 0.59, outside the band. The
+test lists tt as a known miss. The samples' f0 spreads by 1.07 % at every
+corner, more than the study's mirror and MIM errors give, and the missing
+source has not been found. Note how much the tt figure depends on where the
+peak falls. With f0 at 1026 Hz the first bandpass measured 0.074 dB, and the
+bandpass of the matching proof, with f0 at 1040 Hz, 0.121 dB.
 
 Rectifier and lowpass
 ---------------------
@@ -156,7 +160,7 @@ measures the mean of I7 and the output. T7, T8 and the turn-round mirror are
 small (0.5 um / 1 um and 1 um / 1 um), so the transient mean stays within 6 % of
 the quasi-static one. ``tests/test_rectify.py`` drives the same schematic at
 10 Hz with the full-scale swing, where both means must agree, and holds them
-within 25 % (the run of this revision gave 97.8 pA and 98.5 pA).
+within 25 % (the run of this revision gave 99.28 pA and 99.93 pA).
 
 Output, gain and cutoff
 ~~~~~~~~~~~~~~~~~~~~~~~

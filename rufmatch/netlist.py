@@ -70,3 +70,10 @@ def part(block, names, ports):
         raise ValueError(f"ports {unused} reach no device")
     matched = [list(group) for group in block.get("matched", []) if set(group) <= set(names)]
     return {"ports": list(ports), "devices": devices, "caps": caps, "matched": matched}
+
+
+def channel_part(design, names, ports):
+    """A part of the design file's channel, as part() gives it."""
+    if "channel" not in design:
+        raise KeyError("the design file has no 'channel' block")
+    return part(design["channel"], names, ports)

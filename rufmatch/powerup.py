@@ -31,6 +31,8 @@ NEWTON_ONLY = "optran 1 0 0 0 10u 0"
 
 # Tolerances of the solved point. At ngspice's defaults Newton stops up to a millivolt short on
 # the nanoampere nodes, and the ss centre frequency then moved by 0.9 % with the starting point.
+# abstol is 0.1 pA, because each kit MIM unit puts 55 mOhm beside nanoampere devices, and at 1 fA
+# the rounding on those nodes kept Newton circling at the solution of the whole channel.
 SOLVE_OPTIONS = ".options reltol=1e-5 abstol=1e-13 vntol=1e-6"
 
 # MOS subcircuits of the kit, each around one compiled device named n<model>

@@ -45,3 +45,23 @@ def test_segment_just_over_the_model_limit_fails():
 def test_unknown_model_fails():
     with pytest.raises(ValueError):
         netlist.unit_lines(device(model="nokit_nmos"))
+
+
+def test_a_part_of_the_channel_keeps_its_own_groups(design):
+    print("taking the rectifier's devices out of the design's channel")
+    block = netlist.channel_part(design, ("T5", "T6", "T6C", "T7", "T8", "MR0", "MR1"),
+                                 ["vdd", "vss", "ibias", "vpc", "bp", "out"])
+    assert [d["name"] for d in block["devices"]] == ["T5", "T6", "T6C", "T7", "T8", "MR0", "MR1"]
+    assert block["matched"] == [["T7", "T8"], ["MR0", "MR1"]] and block["caps"] == []
+
+
+@pytest.mark.parametrize("names,ports,message", [
+    (("T7", "NOKIT1"), ["r", "vss"], "no devices"),
+    (("T7",), ["r", "vss", "out"], "reach no device"),
+])
+def test_a_part_with_a_missing_device_or_an_idle_port_fails(design, names, ports, message):
+    print(f"taking {names} with ports {ports}")
+    with pytest.raises(ValueError, match=message):
+        netlist.channel_part(design, names, ports)
+    with pytest.raises(KeyError, match="no 'channel' block"):
+        netlist.channel_part({}, names, ports)

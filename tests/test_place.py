@@ -33,22 +33,13 @@ def test_matched_group_of_part_of_a_layout_group_fails(design, tmp_path):
         place.draw_block(block, "channel", str(tmp_path / "channel.gds"), widths=(50000,))
 
 
-def test_two_pmos_bulk_nets_fail(design, tmp_path):
+@pytest.mark.parametrize("name,bulk", [("MR1", "out"), ("T2", "bp")])
+def test_two_bulk_nets_of_one_type_fail(design, tmp_path, name, bulk):
     block = channel_block(design)
     for device in block["devices"]:
-        if device["name"] == "MR1":
-            device["b"] = "out"
-    print("draw the channel with MR1's bulk on out")
-    with pytest.raises(ValueError, match="one bulk net per device type"):
-        place.draw_block(block, "channel", str(tmp_path / "channel.gds"), widths=(50000,))
-
-
-def test_two_nmos_bulk_nets_fail(design, tmp_path):
-    block = channel_block(design)
-    for device in block["devices"]:
-        if device["name"] == "T2":
-            device["b"] = "bp"
-    print("draw the channel with T2's bulk on bp")
+        if device["name"] == name:
+            device["b"] = bulk
+    print(f"draw the channel with {name}'s bulk on {bulk}")
     with pytest.raises(ValueError, match="one bulk net per device type"):
         place.draw_block(block, "channel", str(tmp_path / "channel.gds"), widths=(50000,))
 

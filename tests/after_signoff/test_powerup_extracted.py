@@ -19,7 +19,8 @@ AFTER_S = 20e-3
 IQ_REL = 0.01
 NODE_V = 0.005
 
-# Listed misses: start-ups that ngspice cannot integrate on the extracted channel, with what it printed
+# Listed misses: start-ups that ngspice could not integrate on the extracted channel, with what it printed.
+# A listed start-up that runs must reach the solved point like the others.
 MISSES = {
     (10e-3, "ahead of the supply"): "ngspice stops with 'timestep too small' on ibias at 4.9 ms, while the bias "
                                      "sinks its full 1 nA and the supply is still near 0.6 V",
@@ -30,15 +31,20 @@ BIAS = {"with the supply": "ibias ibias 0 pwl(0 0 {ramp} 1n)",
         "ahead of the supply": "ibias ibias 0 pwl(0 0 {ramp_bias} 1n)"}
 
 
-@pytest.fixture(scope="module")
-def crossing():
-    """Header and extracted netlist of the sign-off op run at the start-up crossing."""
-    folder = ROOT / "build" / "signoff" / "channel" / "spec" / "op" / CROSSING
+def files_of(name):
+    """Header and extracted netlist of the sign-off op run at a crossing."""
+    folder = ROOT / "build" / "signoff" / "channel" / "spec" / "op" / name
     paths = folder / "header.spice", folder / "cells.spice"
     for path in paths:
         if not path.is_file():
             pytest.fail(f"{path.relative_to(ROOT)} is missing: run signoff first")
     return paths
+
+
+@pytest.fixture(scope="module")
+def crossing():
+    """Header and extracted netlist of the sign-off op run at the start-up crossing."""
+    return files_of(CROSSING)
 
 
 def start(case, crossing, folder):
@@ -80,9 +86,10 @@ def test_the_working_state_is_reached_from_power_up(crossing, tmp_path):
         elif abs(-end["i(vdd)"] * 1e9 / solved["iq_na"] - 1) > IQ_REL or abs(end["v(bp)"] - solved["bp_v"]) > NODE_V:
             misses.append(f"ramp {ramp * 1e6:g} us, bias {bias}")
     for case, reason in MISSES.items():
-        print(f"  listed miss, ramp {case[0] * 1e6:g} us, bias {case[1]}: {reason}")
+        state = "listed miss" if case in failed else "listed miss, which ran this time"
+        print(f"  {state}, ramp {case[0] * 1e6:g} us, bias {case[1]}: {reason}")
     assert not misses, f"not at the solved point: {misses}"
-    assert set(failed) == set(MISSES), f"start-ups that did not run: {failed}"
+    assert set(failed) <= set(MISSES), f"start-ups that did not run: {failed}"
 
 
 # Crossings of the ladder comparison, and the listed misses where ngspice's own ladder does not converge
@@ -91,15 +98,6 @@ MISSED_LADDER = ("gmin and source stepping end in 'Too many iterations without c
                  "channel, where they solved the bandpass alone; the start-up transients above compare the solved "
                  "point with an independent run instead")
 LADDER_MISSES = {name: MISSED_LADDER for name in LADDER}
-
-
-def files_of(name):
-    folder = ROOT / "build" / "signoff" / "channel" / "spec" / "op" / name
-    paths = folder / "header.spice", folder / "cells.spice"
-    for path in paths:
-        if not path.is_file():
-            pytest.fail(f"{path.relative_to(ROOT)} is missing: run signoff first")
-    return paths
 
 
 @pytest.mark.parametrize("name", LADDER)
@@ -119,12 +117,16 @@ def test_the_solved_point_is_the_ladders(name, tmp_path):
     powerup.write_init(folder, lines=(spice.NO_FALLBACK,))
     print(f"  ramp then Newton: iq {ramped['iq_na']:.5f} nA, bp {ramped['bp_v']:.5f} V, "
           f"bias diode {ramped['bias_diode_na']:.5f} nA")
-    if name in LADDER_MISSES:
+    # The ladder's own convergence on the extracted channel changes with small changes of the netlist (it
+    # converged at ss, 0 C, 1.32 V in one clean-clone run and not in another), so a listed crossing may
+    # either fail to converge, which is printed as the miss, or converge and then agree
+    try:
+        output = powerup.run("\n".join(lines) + "\n", folder, "ladder")
+    except powerup.PowerUpError:
+        if name not in LADDER_MISSES:
+            raise
         print(f"  listed miss: {LADDER_MISSES[name]}")
-        with pytest.raises(powerup.PowerUpError):
-            powerup.run("\n".join(lines) + "\n", folder, "ladder")
         return
-    output = powerup.run("\n".join(lines) + "\n", folder, "ladder")
     ladder = {m.group(1): float(m.group(2)) for m in map(spice.FIGURE.match, output.splitlines()) if m}
     print(f"  ladder: iq {ladder['iq_na']:.5f} nA, bp {ladder['bp_v']:.5f} V")
     assert abs(ramped["iq_na"] / ladder["iq_na"] - 1) < 1e-4

@@ -8,9 +8,11 @@ built from source, and the sign-off command `signoff` judges each block over
 corners, mismatch and extraction.
 
 The channel follows A Speech Feature Extraction Circuit Suitable for Chip
-Technology, section 2. The bandpass section is laid out so far. Every design
-value of the channel (bandpass, rectifier and lowpass) comes from the sizing
-study, which writes `build/sizing/channel.json`. The netlists, the layouts and
+Technology, section 2. It is laid out as one cell, `channel`, with the ports
+vdd, vss, ibias (1 nA sunk by an external source), bp (node 2, where the input
+current enters) and out (the lowpass output). One bias diode feeds every
+mirror of the bandpass, the rectifier and the lowpass. Every design value comes
+from the sizing study, which writes `build/sizing/channel.json`. The netlists, the layouts and
 the benches all read that file. `doc/sizing.rst` is the guide to the study.
 
 ## Set-up
@@ -44,16 +46,36 @@ off while `signoff/pending` holds a row.
 Every bench powers its block up before the analysis. `benches/powerup.py` runs
 the bench deck as a 10 ms transient from all nodes at zero, with supply and bias
 rising together over 1 ms, sets every node to the end of that transient, and
-then solves the bench's own analysis by plain Newton iteration at reltol 1e-5.
-ngspice's fallback, which takes the last point of a 10 us transient as the
-operating point when gmin and source stepping fail, is switched off in every
-run, and a run whose log shows it fails. `doc/design_review.rst` (P1) gives the
-case and the runs.
+solves the operating point by plain Newton iteration (reltol 1e-5, abstol 0.1
+pA, vntol 1 uV). Where Newton does not converge from there, it ramps again for
+40 ms. This nominal point of each corner is kept under `build/cache/start/`,
+and every mismatch sample of the corner solves its own circuit by Newton from
+it, or from its own ramp where it does not converge. ngspice's fallback, which
+takes the last point of a 10 us transient as the operating point when gmin and
+source stepping fail, is switched off in every run, and a run whose log shows
+it fails. `doc/design_review.rst` (P1) and `doc/plan_changes.rst` give the
+cases and the runs.
+
+The shift and tone benches are one command, `benches/shift.py`. For each
+sample the shift bench solves the rest output of the channel with the sample's
+mismatch, and prints zero_shift_pct against the nominal rest output and the
+nominal tone output (1043.35 Hz, amplitude I_E0, 30 periods, mean of the last
+5). The tone bench prints ripple_pct of the same tone. The nominal rest point
+and tone of a corner are computed once, under a lock, and cached under
+`build/cache/shift/`, keyed by the header without its mismatch, comment and
+seed lines, the netlist without its comments, the decks, the code and a
+fingerprint of ngspice and the kit's files. Both benches exit non-zero unless
+the nominal tone output lies above the nominal rest output, and on an
+unreadable cache.
 
 The specification is in `signoff/channel.limits.toml` and
 `signoff/buffer.limits.toml`, copies of the locked files that the project never
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
-and faults of the channel. `signoff/buffer.toml` includes the second. Its only
+and faults of the channel. Its benches (ac, op, shift, tone) run on the
+extracted `channel`, and signoff also runs DRC and LVS on the `rectifier` and
+`lowpass` cells. Two faults are planted where the channel reads the design
+file, and both must fail the centre_frequency row: mirror_doubled doubles the
+I_E0 mirror's output and c1_halved halves C1. `signoff/buffer.toml` includes the second. Its only
 cell so far is `input_pair`, on which signoff runs DRC, LVS and RC extraction,
 and it holds the pair's two faults. The buffer's own rows have no bench yet and
 stay on the pending list.
@@ -69,36 +91,65 @@ built GDS. signoff does not make them.
 | gradient | `make gradient` | A threshold gradient of 0.1 mV/um along x, then y, moves the input pair's offset by at most 0.1 mV at its tail current, in ngspice at tt and 27 C. |
 
 Each check prints one line per group or axis and fails on a missing or
-unreadable input. A matched group lists equal-ratio copies of one gate: the
-bandpass's PMOS mirror (MP0, MP1, MP2, MP3) and NMOS mirror (MN0, MN1), and the
-input pair (M1, M2). Single unequal devices such as the cascodes are in no
+unreadable input. A matched group lists equal-ratio copies of one gate. In the
+channel they are the PMOS mirror from the bias (MP0, MP1, MP2, MP3, T6, MPK),
+the I_E0 mirror (MN0, MN1), T1 with T5, T7 with T8, and the turn-round mirror
+(MR0, MR1). The bandpass cell has the first two without T6 and MPK, and the
+input pair has M1 and M2. Single unequal devices such as the cascodes are in no
 group.
 
 ## Status
 
-The bandpass is laid out, and the rows it can hold are met on its extracted
-netlist. The channel is not signed off while the pending list holds rows. The
-figures below are from `signoff run signoff/channel.toml` of the matching
-proof (the pair primitive, the centroid check and the mended PMOS mirror), on
-the bandpass cell alone. The quiescent_current row is measured on the bandpass
-until the rectifier and lowpass join it, so it holds only part of the channel's
-current. Two rows of the project's own hold the quiescent current and the bias
-diode's current at all 27 crossings of tt, ss and ff with 0 C, 27 C and 70 C
-and 1.08 V, 1.2 V and 1.32 V (4.893 nA to 4.898 nA, and 0.9997 nA to 1.0000
-nA). The zero_shift and area rows need the whole channel and stay on the
-pending list.
+The whole channel is laid out as one cell and signed off on its extracted
+netlist. Every binding row of `signoff/channel.limits.toml` is met at tt, ss
+and ff, both faults of the channel are caught, and `signoff run
+signoff/channel.toml` ends in SIGNOFF PASS. The figures below are from that
+run in the clean-clone CI run of commit 9d7220a on 2 cores. The project's own
+rows of `signoff/pending` (the crossing study, the guard-ring check, two
+faults, the consonant bench and the hand-over views) stay open, so no release
+is cut.
 
-| row | tt | ss | ff |
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| centre_frequency (Hz) | 1025.2 | 934.4 | 1134.6 | 886.85 to 1199.85 |
+| q | 5.339 | 5.305 | 5.379 | 4.343 to 6.513 |
+| quiescent_current (nA) | 6.996 | 6.995 | 6.997 | 100 |
+| gain_sigma (dB, 40 samples) | 0.102 | 0.372 | 0.623 | 1 |
+| zero_shift (%, mean - 3 sigma and mean + 3 sigma, 40 samples) | -5.01, 4.71 | -6.85, 6.44 | -4.13, 3.91 | -10 to 10 |
+| area (um2) | 26169 | | | 40000 |
+| lowpass_ripple (%, stretch, unmet) | 45.3 | 33.5 | 59.1 | 10 |
+
+The op bench gives the rest levels below, and the tone bench the nominal tone
+shift (the settled mean output under the centre tone, less the rest output).
+The output rises with signal at every corner.
+
+| figure | tt | ss | ff |
 |---|---|---|---|
-| centre_frequency (Hz) | 1039.8 | 945.7 | 1153.9 |
-| q | 5.395 | 5.365 | 5.437 |
-| gain_sigma (dB, 40 samples) | 0.121 | 0.320 | 0.536 |
-| quiescent_current (nA, bandpass only) | 4.895 | 4.895 | 4.896 |
+| rest output (V) | 0.386 | 0.430 | 0.340 |
+| node 2 at rest (V) | 0.498 | 0.542 | 0.451 |
+| tone shift (mV) | 50.8 | 37.1 | 61.3 |
 
-The bandpass cell is 93.92 um by 160.85 um (15107 um2). Its PMOS mirror is a
-grid of 5 rows of 9 units at one pitch in x and y, in which every device's row
-and column sums put its centroid on the grid's centre, and the NMOS mirror is
-3 rows of 9. The centroid check reads 0.000 nm for both groups.
+The lowpass_ripple stretch row is out of reach with the 50 Hz cutoff that the
+sizing study chose, as it predicted (38 % to 61 %). The consonant_agreement
+stretch row has no bench yet. Two rows of the project's own hold the
+quiescent current and the bias diode's current at all 27 crossings of tt, ss
+and ff with 0 C, 27 C and 70 C and 1.08 V, 1.2 V and 1.32 V (6.992 nA to
+7.009 nA, and 0.99972 nA to 1.00000 nA).
+
+The channel cell is 98.90 um by 264.60 um. Its MIM array (C1, C2 and Co, 113
+units in 24 by 8 places with a ring of dummies) lies over the device rows. The
+PMOS mirror from the bias is a 7 by 9 common-centroid grid that holds MP0, MP1,
+MP2, MP3, T6 and MPK, the I_E0 mirror is 3 by 9, and T1 and T5 share one
+pattern. The centroid check reads 0.000 nm for all five matched groups.
+
+Three cases of the tests after sign-off are listed misses, printed on every
+run, which do not fail CI:
+
+| test | miss |
+|---|---|
+| `test_gain_sigma.py` | The sizing study predicts 0.060 dB of gain sigma at tt against 0.102 dB measured (ratio 0.59, outside the factor of 1.5). The samples' f0 spreads by 1.07 %, more than the study's mirror and MIM errors give. |
+| `test_powerup_extracted.py`, start-up | With a 10 ms supply ramp and the bias ahead of it, ngspice stops with a time step too small on ibias at ss, 0 C and 1.32 V. The five other start-ups reach the solved point. |
+| `test_powerup_extracted.py`, ladder | ngspice's own gmin and source stepping do not converge on the extracted channel at tt. At ss, 0 C and 1.32 V they converged in the CI run of commit 9d7220a (and agreed with the solved point) but not in an earlier run, so both crossings are listed and either outcome is accepted there. |
 
 `input_pair`, the NMOS input pair of the buffer, is two sg13_lv_nmos devices of
 4 units of 5 um by 3 um in the cross pattern (ABBA over BAAB), 41.42 um by 14.46
@@ -109,10 +160,17 @@ signoff/buffer.toml`, its centroid distance is 0.000 nm, and the gradient test
 gives under 1 nV along x and y, where the same units drawn ABAB give 0.580 mV
 along the row.
 
-The sizing study predicts the whole channel at 6.99 nA, a zero_shift of 4.9 %
-at 3 sigma at ss (3.9 % at tt, 3.4 % at ff) and about 28000 um2, and it finds
-the lowpass_ripple stretch row out of reach with a 50 Hz cutoff (38 % to 61 %).
-`doc/sizing.rst` gives these predictions and what each rests on.
+The sizing study predicted the whole channel at 6.99 nA, a zero_shift of 4.8 %
+at 3 sigma at ss (3.9 % at tt, 3.4 % at ff), tone shifts of 56.3 mV, 45.5 mV
+and 65.0 mV, and about 28200 um2. The extracted channel's tone shift is 10 % to
+18 % smaller. A hand run of the shift bench on the schematic netlist gave 58.1
+mV at tt, so extraction takes about 12 % off there. In the extracted netlist the
+rectifier node and the turn-round node carry about 60 fF and 54 fF to other
+nets, which slows both. That share was not measured apart from the rest. The
+sign-off zero_shift at ss (mean minus 3 sigma, -6.85 %) is wider than the 4.8 %
+predicted, both because the shift is smaller and because the measured spread
+includes the sample mean.
+`doc/sizing.rst` gives the predictions and what each rests on.
 
 The bias PMOS are thick-oxide devices, where the plan has thin-oxide ones.
 `doc/plan_changes.rst` gives the reasons, and `doc/design_review.rst` the
@@ -122,10 +180,10 @@ review of that change.
 
 | folder | content |
 |---|---|
-| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement, router, netlist writer, power-up of a bench |
+| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, power-up of a bench, the shift and tone benches and their nominal cache |
 | `rufmatch/checks/` | the project's own checks: the centroid check, the gradient test, and the check of ngspice's transient fallback |
 | `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
-| `blocks/` | one file a block (the bandpass, the input pair): its schematic and its layout |
+| `blocks/` | one file a block (the bandpass, the rectifier, the lowpass, the whole channel, the input pair): its schematic and its layout |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlist, and the power-up driver that runs them |
 | `scripts/` | entry points for the netlist writer and for KLayout |
 | `doc/` | the sizing guide with its generated tables and figures, the design review table and changes to the plan |
