@@ -29,11 +29,11 @@ VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER
 
 # Figures of the two decks, and the fields of a cached nominal
 REST_FIGURES = ("out_v",)
+TONE_FIGURES = ("out_start_v", "out_early_v", "out_late_v", "out_max_v", "out_min_v")
+RECORD = ("v0_v", *TONE_FIGURES)
 
 # Figures of a sample at rest; the rectifier node shows whether T7 stays off behind the dead zone
 SAMPLE_FIGURES = ("out_v", "r_v")
-TONE_FIGURES = ("out_start_v", "out_early_v", "out_late_v", "out_max_v", "out_min_v")
-RECORD = ("v0_v", *TONE_FIGURES)
 
 BENCHES = ("shift", "tone")
 

@@ -377,3 +377,14 @@ def test_cells_are_read_through_their_block_files(tmp_path, design):
     block = centroid.block_of(design, "rectifier")
     assert block["matched"] == [["T7", "T8"], ["MR0", "MR1"]]
     assert centroid.block_of(design, "channel")["matched"][2] == ["T1", "T5"]
+
+
+def test_a_block_file_that_cannot_import_fails(monkeypatch, design):
+    print("a block file whose own import is missing is not read from the design instead")
+
+    def broken(name):
+        raise ModuleNotFoundError("No module named 'nokit_module'", name="nokit_module")
+
+    monkeypatch.setattr(centroid.importlib, "import_module", broken)
+    with pytest.raises(CentroidError, match="block file of channel cannot be imported"):
+        centroid.block_of(design, "channel")

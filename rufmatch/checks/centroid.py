@@ -539,7 +539,9 @@ def block_of(design, name):
     a cell without a block file is the design's block of its name."""
     try:
         module = importlib.import_module(f"blocks.{name}")
-    except ModuleNotFoundError:
+    except ModuleNotFoundError as error:
+        if error.name != f"blocks.{name}":
+            raise CentroidError(f"the block file of {name} cannot be imported ({error})") from None
         if name not in design:
             raise CentroidError(f"the design has no block {name}, and no block file names it") from None
         return design[name]
