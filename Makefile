@@ -8,7 +8,7 @@ DESIGN := build/sizing/channel.json
 BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 
-.PHONY: all check test signoff centroid gradient pending clean portraits doc-tables
+.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables
 
 all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
 
@@ -19,17 +19,19 @@ $(VENV)/done: pyproject.toml
 	touch $@
 
 # size the channel
-$(DESIGN): $(VENV)/done $(wildcard rufmatch/sizing/*.py) rufmatch/netlist.py
+$(DESIGN): $(VENV)/done $(wildcard rufmatch/sizing/*.py) rufmatch/spice.py rufmatch/netlist.py
 	$(PY) -m rufmatch.sizing $@
 
 # write the schematic netlists
 build/netlists/%.spice: $(DESIGN) blocks/%.py scripts/netlist.py rufmatch/netlist.py
 	$(PY) scripts/netlist.py $* --design $(DESIGN) --out $@
 
-# draw the layouts in KLayout with the kit's PCells
+# draw the layouts in KLayout with the kit's PCells. The kit's PCell library writes its preprocessed modules
+# to a fixed name in the temporary folder and deletes them, so each run gets a folder of its own.
 build/gds/%.gds: $(DESIGN) blocks/%.py scripts/layout.py $(LIBRARY)
 	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd block=$* -rd design=$(DESIGN) -rd out=$@ -r scripts/layout.py
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp klayout -zz -rd block=$* -rd design=$(DESIGN) \
+		-rd out=$@ -r scripts/layout.py; status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 # draw the phase portraits and write the tables of doc/sizing.rst, both committed as generated files
@@ -51,6 +53,10 @@ signoff: all
 centroid: all
 	$(PY) -m rufmatch.checks.centroid --design $(DESIGN) $(BLOCKS)
 
+# hold every gate of every built cell inside a closed tap ring
+guard-ring: all
+	$(PY) -m rufmatch.checks.guard_ring $(BLOCKS)
+
 # give the input pair a linear threshold gradient along x and y
 gradient: all
 	$(PY) -m rufmatch.checks.gradient --design $(DESIGN) input_pair
@@ -59,7 +65,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# run the tests and the matching checks, sign off both configurations, read the sign-off run, then print what is open
+# run the tests, the matching and guard-ring checks, sign off both configurations, read the sign-off run, then print what is open
 check: all
 	@start=$$(date +%s); \
 	$(PY) -m pytest -q --ignore=tests/after_signoff tests; tests=$$?; \
@@ -71,6 +77,9 @@ check: all
 	$(MAKE) --no-print-directory gradient; gradient=$$?; \
 	echo "time: gradient $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); \
+	$(MAKE) --no-print-directory guard-ring; ring=$$?; \
+	echo "time: guard ring $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
 	signoff run signoff/channel.toml; verdict=$$?; \
 	echo "time: signoff run channel $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); \
@@ -80,7 +89,7 @@ check: all
 	$(PY) -m pytest -q tests/after_signoff; after=$$?; \
 	echo "time: pytest after sign-off $$(( $$(date +%s) - start )) s"; \
 	$(MAKE) --no-print-directory pending; \
-	test $$tests -eq 0 && test $$centroid -eq 0 && test $$gradient -eq 0 && \
+	test $$tests -eq 0 && test $$centroid -eq 0 && test $$gradient -eq 0 && test $$ring -eq 0 && \
 	test $$verdict -eq 0 && test $$buffer -eq 0 && test $$after -eq 0
 
 clean:

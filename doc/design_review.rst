@@ -425,3 +425,47 @@ from the nominal point, no wrong point accepted after a short ramp, and no key
 collision between corners, temperatures or supplies. It noted that a crossing
 run at 27 C names its temperature differently from the nominal, and so ramps
 on its own.
+
+Review of the checks, studies and consonant bench
+-------------------------------------------------
+
+Before the guard-ring check, the mismatch target, the crossing study and the
+consonant bench were planned, one reviewer read the requirements, the plan,
+the locked specification and the sign-off command's help, applied the
+guard-ring rule to the built layouts with a KLayout script, and probed the
+sign-off command in a copy of the project. Its three rows on the mismatch
+target, the crossing study and the consonant bench (C1 to C3) are covered by
+work that is not done yet. Their items stay on ``signoff/pending`` as
+rufmatch:make:mc, rufmatch:study:crossings and rufmatch:bench:consonant. The
+two points on the guard ring are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - G1
+     - The tap stripes under the rails of the NMOS rows end on the ring and
+       rely on the ring's pSD frame for their pSD enclosure. A fault that
+       removed the ring's pSD with its tap would add DRC errors, and DRC
+       rather than the guard-ring check would catch it.
+     - minor
+     - The guard_ring_deleted fault removes only the ring's Activ and
+       contacts and keeps its pSD and Metal1. Run once outside CI, the
+       faulty channel passes the kit's DRC ("pass channel: no violation")
+       and LVS ("386 devices and 5 ports match") in ``signoff run
+       signoff/channel.toml --only drc,lvs``, and only the guard-ring check
+       fails on it, which ``signoff run`` holds as a fault.
+   * - G2
+     - A cut through the outer band of the NMOS ring beside a hole that holds
+       no gate (the bandpass and the channel each have one, between two tap
+       stripes) leaves every gate inside a closed hole.
+     - minor
+     - The check also requires the tap with its holes filled to equal its
+       bounding box, and the same of the Metal1 over it.
+       ``test_channel_ring_cut_beside_a_hole_fails`` cuts the channel's
+       NMOS ring by one grid step beside a hole with gates and beside the
+       hole without, and both fail.

@@ -8,8 +8,8 @@ from pathlib import Path
 
 from rufmatch import nominal
 from rufmatch.nominal import note
-from rufmatch.sizing import spice
-from rufmatch.sizing.spice import FIGURE, SpiceError
+from rufmatch import spice
+from rufmatch.spice import FIGURE, SpiceError
 
 # Supply and bias ramp, the ends of the ramp runs and their longest step. The slow nodes of the rectifier
 # and lowpass (Co at 0.1 nA) can still be far from rest at 10 ms, so a run whose Newton solve fails from there

@@ -113,9 +113,13 @@ class Sketch:
                 indexes[key] = layout.layer(*key)
             return indexes[key]
 
+        # write a shape drawn more than once (the pads of a via stack) only the first time
+        written = set()
         for key, box, _ in self.boxes:
-            cell.shapes(index(key)).insert(box)
-        for key, string, x, y in self.texts:
+            if (key, box.left, box.bottom, box.right, box.top) not in written:
+                written.add((key, box.left, box.bottom, box.right, box.top))
+                cell.shapes(index(key)).insert(box)
+        for key, string, x, y in dict.fromkeys(self.texts):
             cell.shapes(index(key)).insert(db.Text(string, db.Trans(x, y)))
         for cell_index, trans in self.instances:
             cell.insert(db.CellInstArray(cell_index, trans))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rufmatch import nominal, powerup
 from rufmatch.nominal import has_mismatch, nominal_header, note, plain_header
-from rufmatch.sizing import spice
+from rufmatch import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 REST_BENCH = ROOT / "benches" / "op.sp"

@@ -14,7 +14,8 @@ from conftest import ROOT
 from rufmatch import tech
 from rufmatch.netlist import subcircuit
 from rufmatch.primitives.diff_pair import DiffPair, orders
-from rufmatch.sizing import pair, spice
+from rufmatch import spice
+from rufmatch.sizing import pair
 
 # Tolerance of the centroid check, nm
 GRID_STEP = 5

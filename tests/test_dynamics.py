@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from rufmatch.sizing import design as sizing
-from rufmatch.sizing import dynamics, spice
+from rufmatch import spice
+from rufmatch.sizing import dynamics
 
 TONE_HZ = 1043.35
 

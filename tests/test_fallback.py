@@ -76,5 +76,5 @@ def test_every_spelling_of_the_notes_is_found():
 
 def test_the_sizing_runs_use_the_same_setting():
     print("comparing the init line of the sizing's runs with signoff's")
-    from rufmatch.sizing import spice
+    from rufmatch import spice
     assert project_init() == [spice.NO_FALLBACK]

@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT
 from rufmatch.checks import gradient
 from rufmatch.checks.gradient import GradientError
-from rufmatch.sizing import spice
+from rufmatch import spice
 from rufmatch.sizing.bandpass import mos
 
 # Unit pitch along a row and between rows of the synthetic layouts, in nm

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from rufmatch.sizing import headroom, spice
+from rufmatch import spice
+from rufmatch.sizing import headroom
 from rufmatch.sizing.devices import thermal_voltage
 
 BLOCK = {

@@ -2,7 +2,7 @@
 import copy
 
 from rufmatch.netlist import subcircuit
-from rufmatch.sizing import spice
+from rufmatch import spice
 from rufmatch.sizing.bandpass import currents
 
 

@@ -9,7 +9,7 @@ import pytest
 
 from rufmatch import powerup
 from rufmatch.powerup import PowerUpError
-from rufmatch.sizing import spice
+from rufmatch import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -4,7 +4,8 @@ import copy
 import pytest
 
 from conftest import ROOT
-from rufmatch.sizing import simulate, spice
+from rufmatch import spice
+from rufmatch.sizing import simulate
 
 BENCH = ROOT / "benches" / "ac.sp"
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from rufmatch.netlist import subcircuit
-from rufmatch.sizing import devices, rectifier, rectify, spice
+from rufmatch import spice
+from rufmatch.sizing import devices, rectifier, rectify
 from rufmatch.sizing.design import mismatch_coefficients
 
 TONE = {"out_early": 0.4400, "out_late": 0.4402, "out_max": 0.46, "out_min": 0.42,

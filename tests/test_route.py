@@ -95,3 +95,24 @@ def test_end_leaves_a_track_of_two_pins_alone():
     print("two pins and an end at 5000 nm")
     channel.draw(sketch, {}, {"a": 5000})
     assert merged(sketch, "Metal3").bbox().right == 2150
+
+
+def test_sketch_writes_a_pad_drawn_twice_once():
+    print("drawing one Metal2 pad twice and a via stack whose pads meet on Metal2, then writing the cell")
+    sketch = Sketch()
+    sketch.pad(2, 1000, 1000, 2, net="a")
+    sketch.pad(2, 1000, 1000, 2, net="a")
+    sketch.stack(5000, 1000, 1, 3, net="b")
+    sketch.text("Metal2", "pin", "a", 1000, 1000)
+    sketch.text("Metal2", "pin", "a", 1000, 1000)
+    layout = db.Layout()
+    cell = layout.create_cell("twice")
+    sketch.emit(cell)
+
+    # expect each pad once: the drawn one, and the two stack pads on Metal2 as one
+    metal2 = layout.find_layer(*tech.layer("Metal2"))
+    boxes = [shape.box for shape in cell.shapes(metal2).each()]
+    print(f"Metal2 shapes written: {len(boxes)} of {sum(key == tech.layer('Metal2') for key, _, _ in sketch.boxes)} drawn")
+    assert len(boxes) == len(set((b.left, b.bottom, b.right, b.top) for b in boxes)) == 2
+    texts = layout.find_layer(*tech.layer("Metal2", "pin"))
+    assert len(list(cell.shapes(texts).each(db.Shapes.STexts))) == 1

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from rufmatch.sizing import sampling, spice
+from rufmatch import spice
+from rufmatch.sizing import sampling
 from rufmatch.sizing.design import gain_sigma, mirror_area, size_mirror
 
 # A loop near 1 kHz with a tone two decades below the peak, where the gain falls as 1/(I_D0 I_E0)

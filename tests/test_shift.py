@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from rufmatch import powerup, shift
-from rufmatch.sizing import spice
+from rufmatch import spice
 from rufmatch.shift import ShiftError
 
 ROOT = Path(__file__).resolve().parent.parent

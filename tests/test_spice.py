@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rufmatch.sizing import spice
+from rufmatch import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 

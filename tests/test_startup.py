@@ -2,7 +2,7 @@
 import pytest
 
 from rufmatch.netlist import subcircuit
-from rufmatch.sizing import spice
+from rufmatch import spice
 from rufmatch.sizing.headroom import operating_point
 
 # Nets held at the zero-current state for the first iterations: NMOS gates low, PMOS gates high

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from rufmatch.netlist import number
-from rufmatch.sizing import spice
+from rufmatch import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build" / "work" / "gradient"

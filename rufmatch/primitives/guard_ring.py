@@ -28,6 +28,10 @@ class Ring:
                 "left": db.Box(o.left, o.bottom, i.left, o.top),
                 "right": db.Box(i.right, o.bottom, o.right, o.top)}[edge]
 
+    def pitch(self):
+        """The largest distance between neighbouring contact centres along the ring."""
+        return max(contact_pitch(self.outer.width()), contact_pitch(self.outer.height()))
+
     def corner(self, edge):
         """A point on the band of an edge, over the right-hand corner."""
         band = self.band(edge)
@@ -60,6 +64,12 @@ class Ring:
         else:
             well = self.outer.enlarged(NWELL_COVER, NWELL_COVER)
             sketch.box("NWell", well.left, well.bottom, well.right, well.top)
+
+
+def contact_pitch(length):
+    """The largest distance between neighbouring contact centres along a band whose outer side has this length."""
+    spots = _spots(BAND // 2, length - BAND // 2)
+    return max((b - a for a, b in zip(spots, spots[1:])), default=0)
 
 
 def _spots(start, end):

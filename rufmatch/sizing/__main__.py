@@ -4,7 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from rufmatch.sizing import area, bank, design, dynamics, headroom, mel, pair, rectifier, rectify, spice
+from rufmatch import spice
+from rufmatch.sizing import area, bank, design, dynamics, headroom, mel, pair, rectifier, rectify
 from rufmatch.sizing.bandpass import FIRST_GUESS, block, currents
 
 # Conditions at which a short device refuses the design: every corner cold, nominal and hot, and the low supply cold

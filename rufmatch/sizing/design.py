@@ -4,7 +4,8 @@ from pathlib import Path
 
 import re
 
-from rufmatch.sizing import devices, rectifier, sampling, spice, transfer
+from rufmatch import spice
+from rufmatch.sizing import devices, rectifier, sampling, transfer
 from rufmatch.sizing.bandpass import block, currents
 
 MISMATCH_FILES = ("sg13g2_moslv_mismatch.lib", "sg13g2_moshv_mismatch.lib")

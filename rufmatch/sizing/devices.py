@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 from rufmatch.netlist import unit_lines
-from rufmatch.sizing import spice
+from rufmatch import spice
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

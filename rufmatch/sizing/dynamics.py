@@ -7,7 +7,8 @@ import sympy as sp
 from scipy import integrate, optimize
 
 from rufmatch.netlist import subcircuit
-from rufmatch.sizing import spice, transfer
+from rufmatch import spice
+from rufmatch.sizing import transfer
 
 KEYS = ("C1", "C2", "I_D0", "I_E0", "n1", "m2", "V_t", "kappa", "g1", "g2")
 POSITIVE = ("C1", "C2", "I_D0", "I_E0", "n1", "m2", "V_t", "kappa")

@@ -2,7 +2,7 @@
 from pathlib import Path
 
 from rufmatch.netlist import subcircuit
-from rufmatch.sizing import spice
+from rufmatch import spice
 from rufmatch.sizing.devices import thermal_voltage
 
 # Least drain-source voltage, in thermal voltages, of a saturated device or mirror diode

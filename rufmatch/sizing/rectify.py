@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from rufmatch.netlist import subcircuit
-from rufmatch.sizing import devices, rectifier, spice
+from rufmatch import spice
+from rufmatch.sizing import devices, rectifier
 from rufmatch.sizing.area import device_area
 from rufmatch.sizing.design import mismatch_coefficients
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rufmatch.sizing import spice, transfer
+from rufmatch import spice
+from rufmatch.sizing import transfer
 
 SAMPLES = 20000
 SEED = 1

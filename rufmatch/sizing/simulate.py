@@ -3,7 +3,7 @@ from pathlib import Path
 
 from rufmatch.netlist import subcircuit
 from rufmatch.powerup import RAMP_S
-from rufmatch.sizing import spice
+from rufmatch import spice
 
 
 def bench_deck(block, name, bench, corner="tt", temp=27, vdd=1.2, extra=""):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from rufmatch import powerup
-from rufmatch.sizing import spice
+from rufmatch import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 

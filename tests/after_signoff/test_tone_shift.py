@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rufmatch.sizing.spice import FIGURE
+from rufmatch.spice import FIGURE
 
 ROOT = Path(__file__).resolve().parents[2]
 

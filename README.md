@@ -26,8 +26,8 @@ and the sign-off command `signoff` on the path. Then run:
 `make` creates a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`, sizes the channel, and writes every netlist and GDS under
 `build/`. `make check` runs the tests, the centroid check on every built cell
-(`make centroid`), the gradient test of the input pair (`make gradient`),
-`signoff run signoff/channel.toml` and `signoff run signoff/buffer.toml`, then
+(`make centroid`), the gradient test of the input pair (`make gradient`), the
+guard-ring check on every built cell (`make guard-ring`), `signoff run signoff/channel.toml` and `signoff run signoff/buffer.toml`, then
 the tests that read the sign-off runs, and prints the open items of
 `signoff/pending`.
 
@@ -73,25 +73,38 @@ The specification is in `signoff/channel.limits.toml` and
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
 and faults of the channel. Its benches (ac, op, shift, tone) run on the
 extracted `channel`, and signoff also runs DRC and LVS on the `rectifier` and
-`lowpass` cells. Two faults are planted where the channel reads the design
-file, and both must fail the centre_frequency row: mirror_doubled doubles the
-I_E0 mirror's output and c1_halved halves C1. `signoff/buffer.toml` includes the second. Its only
+`lowpass` cells. Four faults are planted in the channel. Two sit where the
+channel reads the design file, and both must fail the centre_frequency row:
+mirror_doubled doubles the I_E0 mirror's output and c1_halved halves C1.
+guard_ring_deleted draws the NMOS ring without its Activ and contacts (its pSD
+and Metal1 stay, so DRC and LVS pass), and the guard-ring check must fail.
+spacing_cut sets one TopMetal1 pad of the cap array 5 nm under the kit's
+TM1.b space (1.64 um) from its neighbouring plate, and the kit's DRC must
+fail. `signoff/buffer.toml` includes the second. Its only
 cell so far is `input_pair`, on which signoff runs DRC, LVS and RC extraction,
 and it holds the pair's two faults. The buffer's own rows have no bench yet and
 stay on the pending list.
 
-## Matching checks
+## Own checks
 
-Two checks of the project's own prove that matched devices are matched in the
-built GDS. signoff does not make them.
+Three checks of the project's own read the built GDS. Two prove that matched
+devices are matched, and the third that every device sits in a closed guard
+ring. signoff makes none of them.
 
 | check | command | what it holds |
 |---|---|---|
 | centroid | `make centroid` | In every built cell, the devices of each matched group (the design file's `matched` lists) have centroids within 5 nm. Each unit's position is the centre of its gate region, and its device is named from the nets of its gate and chain ends in the layout. A label that disagrees with those nets fails. |
 | gradient | `make gradient` | A threshold gradient of 0.1 mV/um along x, then y, moves the input pair's offset by at most 0.1 mV at its tail current, in ngspice at tt and 27 C. |
+| guard ring | `make guard-ring` | In every built cell, each NMOS gate (GatPoly over Activ outside NWell) lies in a hole of a closed ptap ring (Activ under pSD outside NWell), and each PMOS gate in a hole of a closed ntap ring (Activ without pSD in NWell). A ring is closed when its tap is one polygon with holes that, filled, is its bounding box, the Metal1 over it is closed the same way, and no contact on its outer band is more than 2 um from its nearest neighbour ahead along the band. |
 
-Each check prints one line per group or axis and fails on a missing or
-unreadable input. A matched group lists equal-ratio copies of one gate. In the
+Each check prints one line per group, axis or ring and fails on a missing or
+unreadable input. The guard-ring check also fails on a cell with no gate.
+Rings that share a band, such as the tap stripes under the rails of a block's
+rows, merge into one tap with several holes, which counts as one closed ring.
+The contact spacing is held on the outer band only. Where a tap stripe runs
+along the outer band, its contacts count as neighbours of the band's, so the
+largest spacing reads about 0.50 um on such rings (0.405 um on the channel's
+NMOS ring, which the ring primitive draws). A matched group lists equal-ratio copies of one gate. In the
 channel they are the PMOS mirror from the bias (MP0, MP1, MP2, MP3, T6, MPK),
 the I_E0 mirror (MN0, MN1), T1 with T5, T7 with T8, and the turn-round mirror
 (MR0, MR1). The bandpass cell has the first two without T6 and MPK, and the
@@ -102,12 +115,12 @@ group.
 
 The whole channel is laid out as one cell and signed off on its extracted
 netlist. Every binding row of `signoff/channel.limits.toml` is met at tt, ss
-and ff, both faults of the channel are caught, and `signoff run
-signoff/channel.toml` ends in SIGNOFF PASS. The figures below are from that
-run in the clean-clone CI run of commit 9d7220a on 2 cores. The project's own
-rows of `signoff/pending` (the crossing study, the guard-ring check, two
-faults, the consonant bench and the hand-over views) stay open, so no release
-is cut.
+and ff, all four faults of the channel are caught, and `signoff run
+signoff/channel.toml` ends in SIGNOFF PASS. The figures below are from the
+sign-off run in the clean-clone CI run of commit 9d7220a on 2 cores, before
+the guard-ring check and its two faults were added. The project's own
+rows of `signoff/pending` (the crossing study, the mismatch target, the
+consonant bench and the hand-over views) stay open, so no release is cut.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -180,8 +193,8 @@ review of that change.
 
 | folder | content |
 |---|---|
-| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, power-up of a bench, the shift and tone benches and their nominal cache |
-| `rufmatch/checks/` | the project's own checks: the centroid check, the gradient test, and the check of ngspice's transient fallback |
+| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, ngspice runner, power-up of a bench, the shift and tone benches and their nominal cache |
+| `rufmatch/checks/` | the project's own checks: the centroid check, the gradient test, the guard-ring check, and the check of ngspice's transient fallback |
 | `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
 | `blocks/` | one file a block (the bandpass, the rectifier, the lowpass, the whole channel, the input pair): its schematic and its layout |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlist, and the power-up driver that runs them |
