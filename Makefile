@@ -8,14 +8,14 @@ DESIGN := build/sizing/channel.json
 BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 
-.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables
+.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings
 
 all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
 
 # set up the virtual environment
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test,plot]"
 	touch $@
 
 # size the channel
@@ -36,11 +36,17 @@ build/gds/%.gds: $(DESIGN) blocks/%.py scripts/layout.py $(LIBRARY)
 
 # draw the phase portraits and write the tables of doc/sizing.rst, both committed as generated files
 portraits: $(DESIGN)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test,plot]"
 	$(PY) scripts/phase_portraits.py --design $(DESIGN)
 
 doc-tables: $(DESIGN)
 	$(PY) scripts/sizing_tables.py --design $(DESIGN)
+
+# run the mismatch rows with many samples at their corners, outside CI, and write doc/generated/mc.rst with
+# the histograms under doc/figures. The 40-sample figures beside them come from the last signoff run.
+SAMPLES ?= 300
+JOBS ?= $(shell nproc)
+mc: all
+	$(PY) scripts/mc.py --samples $(SAMPLES) --jobs $(JOBS)
 
 test: all
 	$(PY) -m pytest -q --ignore=tests/after_signoff tests

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rufmatch import records  # noqa: E402
 from rufmatch.powerup import PowerUpError, solve  # noqa: E402
 
 
@@ -13,6 +14,8 @@ def main():
     parser.add_argument("bench", help="bench deck with ramped sources")
     parser.add_argument("--cell", default="bandpass")
     parser.add_argument("--diode", help="net whose diode-connected devices carry the bias")
+    parser.add_argument("--diode-pa", action="append", default=[], metavar="NET",
+                        help="net whose diode-connected devices' current is printed in pA as NET_diode_pa")
     args = parser.parse_args()
 
     # read where signoff put this run
@@ -21,12 +24,19 @@ def main():
     except KeyError as missing:
         sys.exit(f"powerup: {missing.args[0]} is not set")
 
-    # ramp, solve and print the figures
+    # ramp and solve, and file the run's record, solved or not
     print(f"powerup: {args.bench} in {folder}", file=sys.stderr)
+    bench = Path(args.bench).stem
     try:
-        figures = solve(args.bench, header, netlist, folder, args.cell, args.diode)
+        figures = solve(args.bench, header, netlist, folder, args.cell, args.diode, small=args.diode_pa)
     except (PowerUpError, OSError) as error:
-        sys.exit(f"powerup: {error}")
+        problem = records.file(bench, os.environ, error=str(error))
+        sys.exit(f"powerup: {error}" + (f" (and {problem})" if problem else ""))
+    problem = records.file(bench, os.environ, figures=records.parse_figures(figures))
+    if problem:
+        sys.exit(f"powerup: {problem}")
+
+    # print the figures
     print("\n".join(figures))
 
 

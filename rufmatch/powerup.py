@@ -151,8 +151,8 @@ def cell_devices(text, cell):
     return devices
 
 
-def diode_lines(text, cell, net, instance="xdut"):
-    """Control lines that print the current of the diode-connected devices on a net, in nA."""
+def diode_lines(text, cell, net, instance="xdut", figure="bias_diode_na", scale=1e9):
+    """Control lines that print the current of the diode-connected devices on a net, by default in nA."""
     def on_net(node):
         return node == net or node.startswith(net + "__")
 
@@ -161,7 +161,7 @@ def diode_lines(text, cell, net, instance="xdut"):
                if on_net(gate) and (on_net(drain) or on_net(source))]
     if not vectors:
         raise PowerUpError(f"no diode-connected device on net {net} of {cell}")
-    return [f"let bias_diode_na = ({' + '.join(vectors)})*1e9", 'echo "bias_diode_na = $&bias_diode_na"']
+    return [f"let {figure} = ({' + '.join(vectors)})*{scale:g}", f'echo "{figure} = $&{figure}"']
 
 
 def ramp_end(title, includes, circuit, folder, stop):
@@ -252,20 +252,23 @@ def nominal_start(title, circuit, header_text, netlist, folder, cache):
         raise PowerUpError(str(error)) from None
 
 
-def solve(bench, header, netlist, folder, cell, diode=None, cache=CACHE):
+def solve(bench, header, netlist, folder, cell, diode=None, cache=CACHE, small=()):
     """Solve a bench by Newton from the nominal point of its corner, then run its analysis.
 
     The nominal point of a corner is powered up by a ramp and solved once, and kept in the cache with the ramp's
     end that Newton converged from. A nominal run starts from that ramp's end, which repeats the converged
     solve, and then from the solved point. A mismatch sample starts from the solved point, then from the ramp's
     end, and where neither converges it is ramped and solved on its own. Without a cache every run ramps on its
-    own."""
+    own. The current of the diodes on each net of small is printed in pA as NET_diode_pa."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, circuit, control = split_deck(Path(bench).read_text())
     header_text = Path(header).read_text()
     includes = [Path(header).resolve(), Path(netlist).resolve()]
-    extra = diode_lines(Path(netlist).read_text(), cell, diode) if diode else []
+    text = Path(netlist).read_text()
+    extra = diode_lines(text, cell, diode) if diode else []
+    for net in small:
+        extra += diode_lines(text, cell, net, figure=f"{net}_diode_pa", scale=1e12)
     write_init(folder)
     sample = nominal.has_mismatch(header_text)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rufmatch import powerup
+from rufmatch import powerup, records
 from rufmatch.powerup import PowerUpError
 from rufmatch import spice
 
@@ -164,12 +164,14 @@ def test_a_bench_without_an_operating_point_fails(tmp_path):
     assert not list((tmp_path / "cache").glob("*.json"))
 
 
-def driver(folder, **env):
-    """Run benches/powerup.py on the diode bench with the given signoff variables."""
+def driver(folder, *options, **env):
+    """Run benches/powerup.py on the diode bench with the given signoff variables, filing records in the folder."""
     variables = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    variables.update({"RUFMATCH_RECORDS": str(folder / "records"), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+                      "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2", "SIGNOFF_SEED": ""})
     variables.update({k: str(v) for k, v in env.items()})
     return subprocess.run([sys.executable, str(ROOT / "benches" / "powerup.py"), str(CASES / "diode_bench.sp"),
-                           "--cell", "biascell", "--diode", "ibias"], cwd=ROOT, env=variables,
+                           "--cell", "biascell", "--diode", "ibias", *options], cwd=ROOT, env=variables,
                           capture_output=True, text=True, timeout=300)
 
 
@@ -180,6 +182,38 @@ def test_the_driver_prints_the_figures(tmp_path):
     print(f"  {result.stdout.strip()}")
     assert result.returncode == 0
     assert [line.split("=")[0].strip() for line in result.stdout.splitlines()] == ["ibias_v", "bias_diode_na"]
+
+
+def test_the_driver_files_a_record_of_each_run(tmp_path):
+    print("running the power-up driver once, then once on a missing netlist, and reading both records")
+    assert driver(tmp_path, SIGNOFF_HEADER=header(tmp_path), SIGNOFF_NETLIST=CASES / "diode_cell.spice",
+                  SIGNOFF_DIR=tmp_path).returncode == 0
+    failed = driver(tmp_path, SIGNOFF_HEADER=header(tmp_path), SIGNOFF_NETLIST=tmp_path / "none.spice",
+                    SIGNOFF_DIR=tmp_path, SIGNOFF_SEED="7")
+    assert failed.returncode != 0
+    solved, unsolved = (records.read(tmp_path / "records" / "diode_bench" / name)
+                        for name in ("tt_temp27_vdd1.2_seednone.json", "tt_temp27_vdd1.2_seed7.json"))
+    print(f"  nominal {solved['figures']}, seed 7: {unsolved['error']}")
+    assert solved["solved"] and solved["seed"] is None and set(solved["figures"]) == {"ibias_v", "bias_diode_na"}
+    assert not unsolved["solved"] and unsolved["seed"] == 7 and "none.spice" in unsolved["error"]
+
+
+def test_the_driver_fails_where_no_record_can_be_filed(tmp_path):
+    print("running the power-up driver without the corner's temperature")
+    result = driver(tmp_path, SIGNOFF_HEADER=header(tmp_path), SIGNOFF_NETLIST=CASES / "diode_cell.spice",
+                    SIGNOFF_DIR=tmp_path, SIGNOFF_TEMP="")
+    print(f"  {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0 and result.stdout == "" and "no record of the run" in result.stderr
+
+
+def test_the_driver_prints_the_small_diode_current_in_pa(tmp_path):
+    print("running the power-up driver with the bias diode also printed in pA")
+    result = driver(tmp_path, "--diode-pa", "ibias", SIGNOFF_HEADER=header(tmp_path),
+                    SIGNOFF_NETLIST=CASES / "diode_cell.spice", SIGNOFF_DIR=tmp_path)
+    print(f"  {result.stdout.strip()}")
+    figures = records.parse_figures(result.stdout.splitlines())
+    assert result.returncode == 0
+    assert figures["ibias_diode_pa"] == pytest.approx(1e3 * figures["bias_diode_na"], rel=1e-6)
 
 
 def test_the_driver_fails_without_its_inputs(tmp_path):

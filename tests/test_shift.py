@@ -375,7 +375,7 @@ def test_an_unknown_bench_fails(place):
 
 def command(place, env):
     variables = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    variables.update(env)
+    variables.update(env, RUFMATCH_RECORDS=str(place["root"] / "records"))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "shift.py"), "shift"], cwd=ROOT, env=variables,
                           capture_output=True, text=True, timeout=60)
 
