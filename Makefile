@@ -48,6 +48,11 @@ JOBS ?= $(shell nproc)
 mc: all
 	$(PY) scripts/mc.py --samples $(SAMPLES) --jobs $(JOBS)
 
+# run the channel's benches at the crossings of signoff/crossings.toml, outside CI, and write
+# doc/generated/crossings.rst
+crossings: all
+	$(PY) scripts/crossings.py --jobs $(JOBS)
+
 test: all
 	$(PY) -m pytest -q --ignore=tests/after_signoff tests
 

@@ -71,3 +71,50 @@ Each table gives, for each corner:
 
 The worst corner of a row is the one with the least margin between its
 statistic and the row's limits.
+
+The run of commit 8198921
+-------------------------
+
+The tables below were written by ``scripts/mc.py`` in ``make mc SAMPLES=300
+JOBS=5``, run on a clean clone of commit 8198921 after ``make`` and ``signoff
+run signoff/channel.toml`` (SIGNOFF PASS) in the same clone. It took 2932 s on
+5 cores of an 8-core machine (1519 s for the 903 ac runs and 1413 s for the 900
+shift runs). Every one of the 1800 samples solved. Of the 900 shift samples,
+one at each corner computed the nominal rest point and tone while the others
+of that corner waited for its cache (the sample logs under
+``build/mc/sim/shift/`` hold 3 "not cached, computing it" lines at each
+corner, for the nominal rest, the tone and its start, and 897 "read from the
+cache").
+
+.. include:: generated/mc.rst
+
+Both rows are shown at 95 % confidence at every corner. The upper bound of the
+gain sigma at ff (0.541 dB) is the closest to its limit, and the widest 95 %
+bound of zero_shift (mean + 3 sigma at ss, 6.68 %) still leaves 3.3 % to the
+limit. The 300-sample sigmas lie 17 % to 21 % under the 40-sample figures of
+sign-off for gain_sigma and 10 % to 12 % under for zero_shift, within the
+interval that 40 samples leave (0.82 to 1.28 times the sigma).
+
+.. figure:: figures/mc_gain.png
+
+   Gain at 1043.35 Hz over 300 samples at tt, ss and ff, with the mean
+   (solid) and mean -/+ sigma (dashed).
+
+.. figure:: figures/mc_zero_shift.png
+
+   Zero-input output shift over 300 samples at tt, ss and ff, with the mean
+   (solid) and mean -/+ 3 sigma (dashed).
+
+The chi-square interval holds for normal samples. The gain at tt is not normal
+(skewness -1.16, and 6 samples lie below mean - 3 sigma). At tt the centre
+frequency (1025.2 Hz) lies within 2 % of 1043.35 Hz, near the top of the
+resonance, where the gain falls whichever way a sample moves f0, so the
+distribution has a long low tail. At ss and ff 1043.35 Hz lies on a flank and
+the gain is close to normal (skewness -0.14 and 0.08). The tt sigma is 0.084 dB
+against its 1 dB limit, so the error of its interval is of no consequence.
+The zero-shift samples are close to normal at every corner (skewness 0.23 to
+0.24), and 2 samples at each corner lie above mean + 3 sigma. The largest
+zero shift of any sample is 6.95 % (ss).
+
+The skewness, the normality and the counts beyond 3 sigma above were computed
+from the records of the same run with scipy, outside ``scripts/mc.py``.

@@ -1,11 +1,13 @@
 """Mismatch figures over many samples"""
 import json
+import math
 import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rufmatch import mc, records
@@ -225,6 +227,20 @@ def test_the_bootstrap_repeats_with_its_seed():
     assert first == second
     mean, sigma = mc.summary(values)
     assert first[0][0] < mean - 3 * sigma < first[0][1] and first[1][0] < mean + 3 * sigma < first[1][1]
+
+
+def test_the_bootstrap_against_the_normal_theory_interval():
+    # hand calculation for normal samples: the standard error of mean + 3 sigma is
+    # sigma sqrt(1/n + 9/(2 (n - 1))), 0.1355 sigma at n = 300, so the 95 % interval is 0.531 sigma wide
+    # on each side; a factor of 2 or a swapped end would show
+    print("bootstrap of mean +/- 3 sigma of 300 normal samples (numpy seed 3) against 1.96 standard errors")
+    values = list(np.random.default_rng(3).normal(0.0, 2.0, 300))
+    mean, sigma = mc.summary(values)
+    error = sigma * math.sqrt(1 / 300 + 9 / (2 * 299))
+    for (low, high), centre in zip(mc.bootstrap(values), (mean - 3 * sigma, mean + 3 * sigma)):
+        print(f"  {low:.3f} to {high:.3f} about {centre:.3f}, normal theory +/- {1.96 * error:.3f}")
+        assert low < centre < high
+        assert (high - low) / 2 == pytest.approx(1.96 * error, rel=0.15)
 
 
 @pytest.mark.parametrize("values", [[], [1.0]])
