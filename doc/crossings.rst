@@ -5,8 +5,8 @@ The channel is specified at tt, ss and ff, each at 27 C and 1.2 V, and it must
 work over 0 C to 70 C and 1.08 V to 1.32 V. T1 and T2 run in weak inversion, so
 their transconductance is I/(n Vt). With a constant 1 nA bias f0 then follows
 1/T, which gives 1.099 times the 27 C value at 0 C and 0.875 times it at 70 C.
-A bias current proportional to absolute temperature holds f0, and the datasheet
-calls for one. The crossing study runs the benches of the extracted channel at
+A bias current proportional to absolute temperature holds f0, so the channel
+needs one. The crossing study runs the benches of the extracted channel at
 the ends of that range, with the passive corners set against the transistor
 corners, and once more with a proportional bias.
 
@@ -184,8 +184,9 @@ Results
 Misses
 ------
 
-The run of the tables above (``make crossings JOBS=3`` on 3 cores, 35 min 32 s
-from cold caches) found no stop. Every bench solved at every point, the tone
+The tables above come from ``make crossings JOBS=6``, run after ``make`` on a
+clean clone of commit c3c40ac on 6 cores of an 8-core machine. It took 1488 s
+from cold caches and found no stop. Every bench solved at every point, the tone
 output lies above the rest output at all 27 crossings of tt, ss and ff, and f0
 and Q with the proportional bias lie inside their windows at every point. The
 least margin is that of f0 at ss, 70 C and 1.08 V (928.4 Hz, 4.7 % above the low
@@ -204,22 +205,33 @@ proportional bias brings each of them back inside:
    * - ss, 70 C, 1.08 V to 1.32 V
      - 817.5 to 817.9
      - 928.4 to 928.9
-     - No change to the channel. The datasheet calls for a PTAT bias.
+     - No change to the channel, which needs a proportional bias.
    * - ff, 0 C, 1.08 V to 1.32 V
      - 1241.2 to 1241.9
      - 1135.8 to 1136.4
-     - No change to the channel. The datasheet calls for a PTAT bias.
+     - No change to the channel, which needs a proportional bias.
    * - tt_bcs, 0 C, 1.2 V
      - 1235.6
      - 1130.8
-     - No change to the channel. The datasheet calls for a PTAT bias.
+     - No change to the channel, which needs a proportional bias.
    * - tt_wcs, 70 C, 1.2 V
      - 821.1
      - 932.6
-     - No change to the channel. The datasheet calls for a PTAT bias.
+     - No change to the channel, which needs a proportional bias.
 
 With the constant bias the ratio to the 27 C f0 is 1.0936 to 1.0943 at 0 C, a
 little under the 1.099 of 1/T, and 0.8750 to 0.8766 at 70 C, at or a little
 above the 0.875 of 1/T. With the proportional bias it is 1.0010 to 1.0014 at
 0 C and 0.9938 to 0.9952 at 70 C. Q stays between 5.235 and 5.414 with either
 bias.
+
+The lowpass ripple under the full-scale tone runs from 19.7 % (ss, 70 C) to
+72.4 % (ff, 0 C), against the 10 % of the lowpass_ripple stretch row, which is
+out of reach at 27 C already. T7 carries 0.2 fA (ss, 0 C) to 0.88 pA (ff, 70 C) at rest, rising
+with temperature, so the rectifier stays off at rest at every point.
+
+Note that the nominal rest point and tone of the shift bench are cached under
+a key that holds the extracted netlist, and the extraction names the pieces of
+a net differently in each ``signoff sim``. Each run of the study therefore
+computes its own nominal (about 200 s for the shift run at ss, 0 C). The cache
+still serves every sample of one run.

@@ -433,11 +433,12 @@ Before the guard-ring check, the mismatch target, the crossing study and the
 consonant bench were planned, one reviewer read the requirements, the plan,
 the locked specification and the sign-off command's help, applied the
 guard-ring rule to the built layouts with a KLayout script, and probed the
-sign-off command in a copy of the project. Its three rows on the mismatch
-target, the crossing study and the consonant bench (C1 to C3) are covered by
-work that is not done yet. Their items stay on ``signoff/pending`` as
-rufmatch:make:mc, rufmatch:study:crossings and rufmatch:bench:consonant. The
-two points on the guard ring are covered as follows.
+sign-off command in a copy of the project. Its rows on the crossing study
+(C1) and the mismatch target (C3) and its point on parallel tone runs are
+covered as the second table below gives. Its row on the consonant bench (C2)
+is covered by work that is not done yet, and its item stays on
+``signoff/pending`` as rufmatch:bench:consonant. The two points on the guard
+ring are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -469,3 +470,56 @@ two points on the guard ring are covered as follows.
        ``test_channel_ring_cut_beside_a_hole_fails`` cuts the channel's
        NMOS ring by one grid step beside a hole with gates and beside the
        hole without, and both fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - C1
+     - A crossing miss kept as a new row of ``signoff/pending`` fails the
+       lock, a narrowed row under which nothing fails fails sign-off, a
+       tt/bcs corner added to the sign-off configuration makes
+       centre_frequency fail in CI, and ``--at cap=bcs`` leaves the cap_typ
+       section in place, so ngspice stops on an undefined parameter.
+     - serious
+     - The passive corners against the transistors run from
+       ``signoff/crossings.toml``, which has corners of its own (ss_bcs,
+       ff_wcs, tt_bcs, tt_wcs) and which only ``make crossings`` runs. The
+       run named in the crossing study found no stop, so no miss is listed.
+       The proportional-bias case is held in CI by the project rows
+       centre_frequency_ptat and q_ptat of ``signoff/channel.toml`` (ac_ptat
+       bench, 0 C and 70 C with 1.08 V and 1.32 V), which passed in the
+       ``signoff run signoff/channel.toml`` of the clean clone of commit
+       8198921 (least f0 928.4 Hz at ss, 70 C, 1.08 V).
+       ``test_the_study_configuration_stands_apart`` holds the corners of the
+       study, and ``signoff lock`` passes with the file in place.
+   * - C3
+     - ``signoff sim`` writes only each row's statistic to values.csv, and
+       with one unsolved sample the row reads "not measured", so the
+       per-sample figures stand only in logs that the next run empties.
+     - serious
+     - The power-up driver and the shift bench file one record of every run
+       under ``build/mc/`` (tests/test_records.py, and the driver tests of
+       tests/test_powerup.py). ``scripts/mc.py`` requires exactly SAMPLES
+       records for each row and corner and the row in values.csv, holds its
+       statistic to signoff's, and fails naming a missing, garbled, foreign or
+       unsolved sample (tests/test_mc.py, among them
+       ``test_an_unsolved_sample_fails_naming_it``,
+       ``test_the_script_fails_naming_an_unsolved_sample`` and
+       ``test_own_statistic_against_signoff_on_a_real_run``). The 300-sample
+       run of the mismatch study solved every one of its 1800 samples.
+   * - parallel tone
+     - Parallel samples that start before the first tone of a corner
+       finishes each recompute it.
+     - minor
+     - The shift bench takes an exclusive lock on the nominal cache of its
+       corner before it computes the rest point and the tone, and the others
+       wait for the cache (``test_waiting_runs_read_one_cache``, four samples
+       at once on a slow fake tone compute it once). In the 300-sample run on
+       5 cores, one sample of each corner computed the nominal and the other
+       897 read it from the cache.
+

@@ -33,8 +33,19 @@ the tests that read the sign-off runs, and prints the open items of
 
 Two targets write generated files that are committed. `make portraits` draws
 the phase portraits of `doc/figures/` (it installs matplotlib, the `plot`
-extra of `pyproject.toml`), and `make doc-tables` writes the tables of
+extra of `pyproject.toml`, which `make` installs), and `make doc-tables` writes the tables of
 `doc/generated/` from the design file. Run both after a change to the sizing.
+
+Two studies run outside CI and write generated pages that are committed with
+their guides. Set the cores with `JOBS=N` (every core when it is not given).
+
+| target | what it runs | guide |
+|---|---|---|
+| `make mc SAMPLES=300` | the gain_sigma and zero_shift rows with SAMPLES samples (300 when not given) at tt, ss and ff through `signoff sim --samples`, after a `signoff run signoff/channel.toml`, whose 40-sample figures it prints beside its own | `doc/mc.rst` |
+| `make crossings` | the ac, op and tone benches at every crossing of 0 C, 27 C and 70 C with 1.08 V, 1.2 V and 1.32 V at tt, ss and ff, the passive corners against the transistors, the shift bench at two crossings, and the ac bench again with a bias proportional to absolute temperature, from `signoff/crossings.toml` | `doc/crossings.rst` |
+
+Both read the records that the project's bench commands file, one JSON file
+for each run, under `build/mc/` (or the folder that `RUFMATCH_RECORDS` names).
 
 ## Sign-off
 
@@ -71,7 +82,7 @@ unreadable cache.
 The specification is in `signoff/channel.limits.toml` and
 `signoff/buffer.limits.toml`, copies of the locked files that the project never
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
-and faults of the channel. Its benches (ac, op, shift, tone) run on the
+and faults of the channel. Its benches (ac, ac_ptat, op, shift, tone) run on the
 extracted `channel`, and signoff also runs DRC and LVS on the `rectifier` and
 `lowpass` cells. Four faults are planted in the channel. Two sit where the
 channel reads the design file, and both must fail the centre_frequency row:
@@ -117,10 +128,10 @@ The whole channel is laid out as one cell and signed off on its extracted
 netlist. Every binding row of `signoff/channel.limits.toml` is met at tt, ss
 and ff, all four faults of the channel are caught, and `signoff run
 signoff/channel.toml` ends in SIGNOFF PASS. The figures below are from the
-sign-off run in the clean-clone CI run of commit 9d7220a on 2 cores, before
-the guard-ring check and its two faults were added. The project's own
-rows of `signoff/pending` (the crossing study, the mismatch target, the
-consonant bench and the hand-over views) stay open, so no release is cut.
+`signoff run signoff/channel.toml` (SIGNOFF PASS) in a clean clone of commit
+8198921 on 5 cores. The project's own rows of `signoff/pending` (the buffer's
+part of the crossing study, the consonant bench and the hand-over views) stay
+open, so no release is cut.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -129,6 +140,8 @@ consonant bench and the hand-over views) stay open, so no release is cut.
 | quiescent_current (nA) | 6.996 | 6.995 | 6.997 | 100 |
 | gain_sigma (dB, 40 samples) | 0.102 | 0.372 | 0.623 | 1 |
 | zero_shift (%, mean - 3 sigma and mean + 3 sigma, 40 samples) | -5.01, 4.71 | -6.85, 6.44 | -4.13, 3.91 | -10 to 10 |
+| centre_frequency_ptat (Hz, 0 C and 70 C, 1.08 V and 1.32 V) | 1018.5 to 1026.6 | 928.4 to 935.5 | 1128.8 to 1136.4 | 886.85 to 1199.85 |
+| q_ptat (0 C and 70 C, 1.08 V and 1.32 V) | 5.267 to 5.369 | 5.235 to 5.335 | 5.279 to 5.414 | 4.343 to 6.513 |
 | area (um2) | 26169 | | | 40000 |
 | lowpass_ripple (%, stretch, unmet) | 45.3 | 33.5 | 59.1 | 10 |
 
@@ -147,7 +160,26 @@ sizing study chose, as it predicted (38 % to 61 %). The consonant_agreement
 stretch row has no bench yet. Two rows of the project's own hold the
 quiescent current and the bias diode's current at all 27 crossings of tt, ss
 and ff with 0 C, 27 C and 70 C and 1.08 V, 1.2 V and 1.32 V (6.992 nA to
-7.009 nA, and 0.99972 nA to 1.00000 nA).
+7.009 nA, and 0.99972 nA to 1.00000 nA). Two more hold f0 and Q at 0 C and 70 C with
+1.08 V and 1.32 V on the ac_ptat bench, whose bias is a testbench source of
+1 nA x T/300.15 K (table above). With the constant 1 nA bias f0 follows 1/T
+and leaves its window at ss, 70 C and at ff, 0 C, so the channel needs a
+bias proportional to absolute temperature.
+
+The mismatch study (`doc/mc.rst`, `make mc SAMPLES=300 JOBS=5` on the same
+clone) shows both mismatch rows at 95 % confidence at every corner. Its
+300-sample figures are below.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| gain sigma (dB) and its 95 % interval | 0.0839 (0.0777 to 0.0912) | 0.295 (0.273 to 0.321) | 0.498 (0.461 to 0.541) | 1 |
+| zero_shift mean - 3 sigma (%) and its bootstrap interval | -4.33 (-4.71 to -3.94) | -5.92 (-6.45 to -5.39) | -3.59 (-3.91 to -3.26) | -10 |
+| zero_shift mean + 3 sigma (%) and its bootstrap interval | 4.46 (4.02 to 4.89) | 6.10 (5.50 to 6.68) | 3.71 (3.34 to 4.06) | 10 |
+
+The crossing study (`doc/crossings.rst`, `make crossings JOBS=6` on a clean
+clone of commit c3c40ac) found no point where the channel stops. Every bench solved at each of its points, the tone output lies above
+the rest output at all 27 crossings of tt, ss and ff, and f0 and Q with the
+proportional bias lie inside their windows at every point.
 
 The channel cell is 98.90 um by 264.60 um. Its MIM array (C1, C2 and Co, 113
 units in 24 by 8 places with a ring of dummies) lies over the device rows. The
@@ -193,13 +225,14 @@ review of that change.
 
 | folder | content |
 |---|---|
-| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, ngspice runner, power-up of a bench, the shift and tone benches and their nominal cache |
+| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, ngspice runner, power-up of a bench, the shift and tone benches and their nominal cache, the records of bench runs, the statistics of the mismatch study and the judgement of the crossing study |
 | `rufmatch/checks/` | the project's own checks: the centroid check, the gradient test, the guard-ring check, and the check of ngspice's transient fallback |
 | `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
 | `blocks/` | one file a block (the bandpass, the rectifier, the lowpass, the whole channel, the input pair): its schematic and its layout |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlist, and the power-up driver that runs them |
-| `scripts/` | entry points for the netlist writer and for KLayout |
-| `doc/` | the sizing guide with its generated tables and figures, the design review table and changes to the plan |
+| `signoff/` | the sign-off configurations, the copies of the locked limits, the pending list, and the crossing study's own configuration |
+| `scripts/` | entry points for the netlist writer, for KLayout, for the generated pages and figures, and for the mismatch and crossing studies |
+| `doc/` | the sizing guide, the mismatch and crossing studies, each with its generated tables and figures, the design review table and changes to the plan |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 
 The layout code runs inside `klayout -zz -r` with `KLAYOUT_PATH` set to the
