@@ -29,6 +29,5 @@ def main():
     print("\n".join(lines))
 
 
-
 if __name__ == "__main__":
     main()

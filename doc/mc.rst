@@ -41,7 +41,9 @@ row's figure. It fails naming every sample that breaks this, after it has
 written the table, which lists the unsolved samples. It also requires the
 row's lines in ``values.csv`` at that corner for the same sample count, and
 fails where its own statistic differs from signoff's by more than the
-printing of ``values.csv`` and 1e-12 of the value (the order of summation).
+printing of ``values.csv`` and 1e-12 of the value (the order of summation). It
+also fails where a ``signoff sim`` it started exited non-zero, naming the
+bench, even when every record of that run is present.
 
 Each table gives, for each corner:
 

@@ -7,6 +7,7 @@ from itertools import product
 from pathlib import Path
 
 from rufmatch import records
+from rufmatch.pages import list_table
 
 CONFIG = "signoff/crossings.toml"
 OUT = Path("build") / "crossings"
@@ -341,17 +342,6 @@ def tone_cells(result):
         if levels is not None:
             return f"{levels[0]:.4f}", "refused"
     return cell(result, "vtone_nominal_v", ".4f"), cell(result, "ripple_pct", ".1f")
-
-
-def list_table(title, header, rows, widths=None):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(w) for w in widths)}")
-    lines.append("")
-    for cells in [header, *rows]:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {text}".rstrip() for text in cells[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def where(point):

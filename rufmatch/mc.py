@@ -305,6 +305,12 @@ def analyse(row, corner, values, theirs=None):
                     verdict(row, interval, intervals, mean))
 
 
+def exit_failures(rows, codes):
+    """A failure of each row whose signoff sim exited non-zero, because a run that failed is never a pass."""
+    return [(row.name, None, None, "failed", f"signoff sim of {row.bench} exited {codes[row.bench]}")
+            for row in rows if codes.get(row.bench)]
+
+
 def worst(analyses):
     """The analysis of the corner with the least margin to the limits; the first of equals."""
     if not analyses:

@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 from rufmatch.nominal import write_record
-from rufmatch.spice import FIGURE
+from rufmatch.spice import parse_figures  # noqa: F401 (the benches read a run's figures from here)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,16 +24,6 @@ class RecordError(RuntimeError):
 def folder(env=os.environ):
     """The records folder of this run."""
     return Path(env[VARIABLE]) if env.get(VARIABLE) else DEFAULT
-
-
-def parse_figures(lines):
-    """Figures of printed 'name = value' lines, by name."""
-    found = {}
-    for line in lines:
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def point(env):

@@ -23,6 +23,16 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed or printed no figures."""
 
 
+def parse_figures(lines):
+    """Figures of printed 'name = value' lines, by name; other lines are left out."""
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
 # Switch off the transient stand-in, so that an operating point that does not solve is an error
 NO_FALLBACK = "optran 1 1 1 0 10u 0"
 
@@ -97,11 +107,7 @@ def run(deck, folder, name="run"):
     output = execute(deck, folder, name)
 
     # collect the figures
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = parse_figures(output.splitlines())
     if not figures:
         raise SpiceError(f"ngspice printed no figures for {folder / name}.sp")
     return figures

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rufmatch import crossings  # noqa: E402
+from rufmatch import crossings, pages  # noqa: E402
 from rufmatch.records import VARIABLE  # noqa: E402
 
 PAGE = ROOT / "doc" / "generated" / "crossings.rst"
@@ -18,18 +18,6 @@ PAGE = ROOT / "doc" / "generated" / "crossings.rst"
 
 def say(text):
     print(f"crossings: {text}", flush=True)
-
-
-def revision():
-    """Short commit of the checkout, marked where the checkout holds uncommitted changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        sys.exit(f"crossings: cannot read the commit: {error}")
-    return f"{commit} with uncommitted changes" if dirty else commit
 
 
 def watch(run, folder, done, start):
@@ -82,7 +70,10 @@ def main():
     shutil.rmtree(ROOT / folder, ignore_errors=True)
     (ROOT / folder).mkdir(parents=True)
     env = dict(os.environ, **{VARIABLE: str(folder)})
-    commit = revision()
+    try:
+        commit = pages.revision(ROOT)
+    except pages.PageError as error:
+        sys.exit(f"crossings: {error}")
     pairs = crossings.asked()
     say(f"{len(crossings.RUNS)} runs, {len(pairs)} bench runs at {len({p for p, b in pairs})} points, "
         f"records in {folder}")

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rufmatch import mc, records  # noqa: E402
+from rufmatch import mc, pages, records  # noqa: E402
 
 CONFIG = "signoff/channel.toml"
 LAST = ROOT / "build" / "signoff" / "channel"
@@ -31,26 +31,14 @@ def say(text):
     print(f"mc: {text}", flush=True)
 
 
-def commit():
-    """Short commit of the project, and whether the tree differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise mc.MonteCarloError(f"git cannot name the commit: {error}") from None
-    return head + " with uncommitted changes" * bool(status.strip())
-
-
 def simulate(row, samples, where, values, jobs=None):
     """Run the row's bench at its corners with fresh records, and keep signoff's values.csv."""
     records.clear(row.bench, where)
     kept = values / f"{row.bench}.csv"
     kept.unlink(missing_ok=True)
     out = where / "sim" / row.bench
-    command = ["signoff", "sim", CONFIG, row.bench, "--corner", ",".join(row.corners), "--samples", str(samples), *(["-j", str(jobs)] if jobs else []),
-               "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
+    command = ["signoff", "sim", CONFIG, row.bench, "--corner", ",".join(row.corners), "--samples", str(samples),
+               *(["-j", str(jobs)] if jobs else []), "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
     wanted = len(row.corners) * samples
     say(f"{' '.join(command)} ({wanted} samples)")
 
@@ -111,14 +99,6 @@ def span(bounds):
     return f"{bounds[0]:.4g} to {bounds[1]:.4g}"
 
 
-def table(title, header, lines):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for cells in [header] + lines:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}".rstrip() for cell in cells[1:]]
-    return "\n".join(text) + "\n"
-
-
 def row_table(row, analyses, last, samples):
     """Table of one row at its corners, beside the last sign-off run's figure."""
     unit = f" ({row.unit})" if row.unit else ""
@@ -140,8 +120,8 @@ def row_table(row, analyses, last, samples):
         lines.append(cells + [analysis.verdict, before])
     limits = " and ".join(f"{word} {bar:g}{' ' + row.unit if row.unit else ''}" for word, bar in
                           (("at least", row.minimum), ("at most", row.maximum)) if bar is not None)
-    text = table(f"{row.name}, {row.statistic} of {row.bench}.{row.figure} over {samples} samples ({limits})",
-                 header, lines)
+    title = f"{row.name}, {row.statistic} of {row.bench}.{row.figure} over {samples} samples ({limits})"
+    text = pages.list_table(title, header, lines)
     done = [analyses[row.name, corner] for corner in row.corners if (row.name, corner) in analyses]
     if done:
         worst = mc.worst(done)
@@ -216,8 +196,8 @@ def main():
         rows, corners = mc.rows(), mc.corners()
         last = {row.name: mc.last_signoff(args.last / "report.json", args.last / "spec" / "values.csv", row)
                 for row in rows}
-        revision = commit()
-    except mc.MonteCarloError as error:
+        revision = pages.revision(ROOT)
+    except (mc.MonteCarloError, pages.PageError) as error:
         sys.exit(f"mc: {error}")
     say(f"last sign-off run read; {args.samples} samples at {', '.join(rows[0].corners)}, commit {revision}")
 
@@ -232,6 +212,7 @@ def main():
 
     # analyse, then write the table and the histograms
     analyses, solved, failures = analyse(rows, corners, args.samples, where, values)
+    failures += mc.exit_failures(rows, codes)
     write_table(args.table, command, revision, rows, analyses, last, args.samples, failures, codes)
     say(f"wrote {args.table}")
     for row in rows:

@@ -283,6 +283,19 @@ def test_own_statistic_against_signoff_on_a_real_run(tmp_path, row):
         print(f"  {corner.name}: own {found.statistic}, signoff {[text for _, text in theirs]}")
 
 
+def test_a_signoff_sim_that_exits_non_zero_fails():
+    for codes in ({"ac": 1, "shift": 0}, {"ac": 0, "shift": 2}):
+        print(f"exit status of each signoff sim: {codes}")
+        failures = mc.exit_failures([GAIN, SHIFT], codes)
+        print(f"  {failures}")
+        bench = next(bench for bench, code in codes.items() if code)
+        row = GAIN if bench == "ac" else SHIFT
+        assert failures == [(row.name, None, None, "failed", f"signoff sim of {bench} exited {codes[bench]}")]
+        assert mc.describe(failures[0][1:]) == f"failed: signoff sim of {bench} exited {codes[bench]}"
+    print("every signoff sim exited 0, and --reuse ran none")
+    assert mc.exit_failures([GAIN, SHIFT], {"ac": 0, "shift": 0}) == mc.exit_failures([GAIN, SHIFT], {}) == []
+
+
 def script(tmp_path, where):
     """Run scripts/mc.py on the records of a folder, with the committed values and last sign-off run."""
     (where / "values").mkdir()

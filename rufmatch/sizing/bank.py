@@ -1,6 +1,7 @@
 """Paper design of the channel bank"""
 import math
 
+from rufmatch.pages import list_table
 from rufmatch.sizing import mel
 
 AREA_MAX_UM2 = 40000.0
@@ -283,22 +284,16 @@ def rst(rows):
               "I_K (nA)", "C1 units", "C2 units", "Co units", "MIM unit (um)", "C1 (pF)", "C2 (pF)",
               "Co (pF)", "cutoff (Hz)", "cutoff over centre (%)", "supply (nA)", "area (um2)", "floor",
               "rows near limit", "ibias to fit the area (nA)"]
-    lines = [".. list-table:: Paper design of the channel bank", "   :header-rows: 1", ""]
-
-    def add(cells):
-        lines.append(f"   * - {cells[0]}")
-        lines.extend(f"     - {cell}".rstrip() for cell in cells[1:])
-
-    add(header)
+    lines = []
     for row in sorted(rows, key=lambda r: r["index"]):
         currents = row["currents_a"]
         near = ", ".join(f"{name} {state}" for name, state in row.get("limited_by", {}).items()) or "none"
         fit = row.get("area_fit")
         fit_text = f"{fit['ibias_a'] * 1e9:.3f} ({fit['c1_units']} C1 units)" if fit else ""
-        add([row["index"], f"{row['centre_hz']:.1f}", f"{row['q_own']:.2f}", f"{row['q_design']:.3f}",
-             f"{row['ibias_a'] * 1e9:.3f}", f"{currents['I_D0'] * 1e9:.3f}", f"{currents['I_E0'] * 1e9:.3f}",
-             f"{currents['I_K'] * 1e9:.3f}", row["c1_units"], row["c2_units"], row["co_units"],
-             f"{row['cap_unit_um']:.2f}", f"{row['c1_f'] * 1e12:.2f}", f"{row['c2_f'] * 1e12:.2f}",
-             f"{row['co_f'] * 1e12:.2f}", f"{row['fc_hz']:.1f}", f"{100 * row['cutoff_ratio']:.1f}",
-             f"{row['iq_a'] * 1e9:.1f}", f"{row['area_um2']:.0f}", row["floor"], near, fit_text])
-    return "\n".join(lines) + "\n"
+        lines.append([row["index"], f"{row['centre_hz']:.1f}", f"{row['q_own']:.2f}", f"{row['q_design']:.3f}",
+                      f"{row['ibias_a'] * 1e9:.3f}", f"{currents['I_D0'] * 1e9:.3f}", f"{currents['I_E0'] * 1e9:.3f}",
+                      f"{currents['I_K'] * 1e9:.3f}", row["c1_units"], row["c2_units"], row["co_units"],
+                      f"{row['cap_unit_um']:.2f}", f"{row['c1_f'] * 1e12:.2f}", f"{row['c2_f'] * 1e12:.2f}",
+                      f"{row['co_f'] * 1e12:.2f}", f"{row['fc_hz']:.1f}", f"{100 * row['cutoff_ratio']:.1f}",
+                      f"{row['iq_a'] * 1e9:.1f}", f"{row['area_um2']:.0f}", row["floor"], near, fit_text])
+    return list_table("Paper design of the channel bank", header, lines)
