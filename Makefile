@@ -8,7 +8,7 @@ DESIGN := build/sizing/channel.json
 BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 
-.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings
+.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-table
 
 all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
 
@@ -52,6 +52,15 @@ mc: all
 # doc/generated/crossings.rst
 crossings: all
 	$(PY) scripts/crossings.py --jobs $(JOBS)
+
+# run every consonant of the formant table through the consonant bench at tt, ss and ff, at two levels, and
+# KA (initial) over five noise seeds, outside CI, and write doc/generated/consonants.rst with its chart
+consonants: all
+	$(PY) scripts/consonants.py --jobs $(JOBS)
+
+# write the formant table that the consonant bench reads from a copy of the paper, given as PAPER
+consonant-table:
+	python3 scripts/consonant_table.py $(PAPER)
 
 test: all
 	$(PY) -m pytest -q --ignore=tests/after_signoff tests

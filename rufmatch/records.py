@@ -45,15 +45,19 @@ def point(env):
 
 
 def name(record):
-    """File name of a record: corner, temperature, supply and seed."""
+    """File name of a record: corner, temperature, supply, seed and the run's own parameters, if any."""
     seed = "none" if record["seed"] is None else record["seed"]
-    return f"{record['corner']}_temp{record['temp']:g}_vdd{record['vdd']:g}_seed{seed}.json"
+    own = "".join(f"_{key}{value:g}" for key, value in sorted((record.get("parameters") or {}).items()))
+    return f"{record['corner']}_temp{record['temp']:g}_vdd{record['vdd']:g}_seed{seed}{own}.json"
 
 
-def write(bench, env=os.environ, figures=None, error=None):
-    """File the record of one run under its bench; a run without figures is unsolved."""
+def write(bench, env=os.environ, figures=None, error=None, parameters=None):
+    """File the record of one run under its bench; a run without figures is unsolved. parameters names what
+    a bench's own choice of run (such as its input) adds to the corner and the seed."""
     record = {"bench": bench, **point(env), "solved": error is None and bool(figures),
               "figures": dict(figures or {}), "error": error}
+    if parameters:
+        record["parameters"] = dict(parameters)
     if not record["solved"] and not error:
         record["error"] = "the run printed no figures"
     path = folder(env) / bench / name(record)
@@ -62,10 +66,10 @@ def write(bench, env=os.environ, figures=None, error=None):
     return path
 
 
-def file(bench, env=os.environ, figures=None, error=None):
+def file(bench, env=os.environ, figures=None, error=None, parameters=None):
     """Write a run's record; return why it could not be written, or None."""
     try:
-        write(bench, env, figures, error)
+        write(bench, env, figures, error, parameters)
     except (RecordError, OSError) as problem:
         return f"no record of the run: {problem}"
     return None
@@ -91,6 +95,10 @@ def check(record):
     for key, value in record["figures"].items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             return f"has a figure {key} that is no finite number: {value!r}"
+    own = record.get("parameters", {})
+    if not isinstance(own, dict) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v)
+                                        for v in own.values()):
+        return f"has run parameters that are not finite numbers: {own!r}"
     if record["solved"] and not record["figures"]:
         return "is solved but has no figures"
     if not record["solved"] and not record["error"]:

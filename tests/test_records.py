@@ -30,6 +30,27 @@ def test_a_nominal_run_has_no_seed(tmp_path):
     assert path.name == "ss_temp0_vdd1.08_seednone.json" and records.read(path)["seed"] is None
 
 
+def test_a_run_of_a_bench_with_its_own_parameters_is_filed_under_them(tmp_path):
+    print("filing two consonant runs of one corner that differ in their input")
+    parameters = {"consonant": 3, "level_db": -6.0, "noise_seed": 1}
+    path = records.write("consonant", env(tmp_path, SIGNOFF_SEED=""), {"channel_mean_v": 0.01}, None, parameters)
+    other = records.write("consonant", env(tmp_path, SIGNOFF_SEED=""), {"channel_mean_v": 0.02}, None,
+                          dict(parameters, consonant=4))
+    print(f"  {path.name}, {other.name}")
+    assert path.name == "ss_temp0_vdd1.08_seednone_consonant3_level_db-6_noise_seed1.json"
+    assert records.read(path)["parameters"] == parameters and path != other
+
+
+def test_a_record_with_garbled_parameters_is_refused(tmp_path):
+    path = records.write("consonant", env(tmp_path), {"channel_mean_v": 0.01}, None, {"consonant": 3})
+    for garbled in ('"consonant": "three"', '"consonant": NaN', '"consonant": true'):
+        print(f"a record with parameters {{{garbled}}}")
+        path.write_text(path.read_text().replace('"consonant": 3', garbled))
+        with pytest.raises(records.RecordError, match="parameters"):
+            records.read(path)
+        path.write_text(path.read_text().replace(garbled, '"consonant": 3'))
+
+
 @pytest.mark.parametrize("figures, error", [(None, "no solution"), ({}, None), ({"f0_hz": 1.0}, "late failure")])
 def test_a_failed_run_is_filed_unsolved(tmp_path, figures, error):
     print(f"filing a run with figures {figures} and error {error!r}")

@@ -17,7 +17,7 @@ MISSES = {
 }
 
 
-def test_prediction_holds_the_signoff_sigma(design):
+def test_prediction_holds_the_signoff_sigma(design, listed_miss):
     # read the sign-off sigmas
     print(f"reading {VALUES}")
     try:
@@ -41,5 +41,5 @@ def test_prediction_holds_the_signoff_sigma(design):
               f"of {measured[corner]['samples']} samples, ratio {result['ratios'][corner]:.3f}")
     print(f"  worst corner {result['worst']}, band a factor {sampling.BAND} either way")
     for corner, reason in MISSES.items():
-        print(f"  listed miss at {corner}: {reason}")
+        listed_miss(f"gain sigma prediction at {corner}: {reason}")
     assert set(result["misses"]) == set(MISSES)

@@ -62,7 +62,7 @@ def start(case, crossing, folder):
     return end
 
 
-def test_the_working_state_is_reached_from_power_up(crossing, tmp_path):
+def test_the_working_state_is_reached_from_power_up(crossing, tmp_path, listed_miss):
     print(f"solving the op bench at {CROSSING} by the sign-off method")
     figures = powerup.solve(ROOT / "benches" / "op.sp", *crossing, tmp_path / "op", "channel")
     solved = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in figures}
@@ -86,8 +86,8 @@ def test_the_working_state_is_reached_from_power_up(crossing, tmp_path):
         elif abs(-end["i(vdd)"] * 1e9 / solved["iq_na"] - 1) > IQ_REL or abs(end["v(bp)"] - solved["bp_v"]) > NODE_V:
             misses.append(f"ramp {ramp * 1e6:g} us, bias {bias}")
     for case, reason in MISSES.items():
-        state = "listed miss" if case in failed else "listed miss, which ran this time"
-        print(f"  {state}, ramp {case[0] * 1e6:g} us, bias {case[1]}: {reason}")
+        state = "" if case in failed else " (it ran this time)"
+        listed_miss(f"start-up with ramp {case[0] * 1e6:g} us, bias {case[1]}{state}: {reason}")
     assert not misses, f"not at the solved point: {misses}"
     assert set(failed) <= set(MISSES), f"start-ups that did not run: {failed}"
 
@@ -101,7 +101,7 @@ LADDER_MISSES = {name: MISSED_LADDER for name in LADDER}
 
 
 @pytest.mark.parametrize("name", LADDER)
-def test_the_solved_point_is_the_ladders(name, tmp_path):
+def test_the_solved_point_is_the_ladders(name, tmp_path, listed_miss):
     crossing = files_of(name)
     print(f"solving the op bench at {name} by the ramp and by ngspice's own ladder")
     bench = ROOT / "benches" / "op.sp"
@@ -125,7 +125,7 @@ def test_the_solved_point_is_the_ladders(name, tmp_path):
     except powerup.PowerUpError:
         if name not in LADDER_MISSES:
             raise
-        print(f"  listed miss: {LADDER_MISSES[name]}")
+        listed_miss(f"ladder at {name}: {LADDER_MISSES[name]}")
         return
     ladder = {m.group(1): float(m.group(2)) for m in map(spice.FIGURE.match, output.splitlines()) if m}
     print(f"  ladder: iq {ladder['iq_na']:.5f} nA, bp {ladder['bp_v']:.5f} V")

@@ -1,0 +1,200 @@
+"""Consonant study of the channel"""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from rufmatch import consonants, pages, records
+from rufmatch.consonant_bench import FLOOR_V, SETTLE_S, WINDOW_S
+
+CONFIG = "signoff/consonants.toml"
+OUT = Path("build") / "consonants"
+BENCH = "consonant"
+
+CORNERS = ("tt", "ss", "ff")
+
+# The tone's level, and a level just above the dead zone of T7
+LEVELS_DB = (0.0, -6.0)
+
+# Noise seeds of KA (initial) at the tone's level; seed 1 is the one of the whole set and of CI
+SEEDS = (1, 2, 3, 4, 5)
+
+# Temperature and supply of every corner of the study configuration
+TEMP, VDD = 27.0, 1.2
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    consonant: int
+    level_db: float
+    noise_seed: int
+
+    def __str__(self):
+        return f"{self.corner}, consonant {self.consonant}, {self.level_db:g} dB, seed {self.noise_seed}"
+
+
+@dataclass(frozen=True)
+class Run:
+    """One signoff sim of the consonant bench over every crossing of its parameters."""
+    name: str
+    consonants: tuple
+    levels: tuple
+    seeds: tuple
+
+    def points(self, corners=CORNERS):
+        return [Point(c, k, float(level), s) for c in corners for k in self.consonants for level in self.levels
+                for s in self.seeds]
+
+    def command(self, jobs, config=CONFIG, out=OUT, corners=CORNERS):
+        return ["signoff", "sim", config, BENCH, "--corner", ",".join(corners), "--samples", "0",
+                "--at", "consonant=" + ",".join(str(k) for k in self.consonants),
+                "--at", "level_db=" + ",".join(f"{level:g}" for level in self.levels),
+                "--at", "noise_seed=" + ",".join(str(s) for s in self.seeds),
+                "-j", str(jobs), "--out", str(Path(out) / "sim" / self.name)]
+
+
+def runs(count):
+    """The whole set at both levels with seed 1, then KA (initial) with the other seeds at the tone's level."""
+    return (Run("set", tuple(range(1, count + 1)), LEVELS_DB, SEEDS[:1]),
+            Run("seeds", (1,), LEVELS_DB[:1], SEEDS[1:]))
+
+
+def record_path(folder, point):
+    parameters = {"consonant": point.consonant, "level_db": point.level_db, "noise_seed": point.noise_seed}
+    return Path(folder) / BENCH / records.name({"corner": point.corner, "temp": TEMP, "vdd": VDD, "seed": None,
+                                                 "parameters": parameters})
+
+
+@dataclass
+class Result:
+    """The means of one run, or why there are none."""
+    channel_v: float = None
+    reference_v: float = None
+    problem: str = None
+
+
+def load(folder, points):
+    """The result at every point asked for; a missing, unreadable, foreign or unsolved record is a problem."""
+    study = {}
+    for point in points:
+        path = record_path(folder, point)
+        if not path.is_file():
+            study[point] = Result(problem=f"no record {path.name}")
+            continue
+        try:
+            record = records.read(path)
+        except records.RecordError as error:
+            study[point] = Result(problem=str(error))
+            continue
+        own = record.get("parameters", {})
+        if (record["bench"], record["corner"]) != (BENCH, point.corner) or own != {
+                "consonant": point.consonant, "level_db": point.level_db, "noise_seed": point.noise_seed}:
+            study[point] = Result(problem=f"record {path.name} belongs to another point")
+        elif not record["solved"]:
+            study[point] = Result(problem=f"unsolved: {record['error']}")
+        elif not all(name in record["figures"] for name in ("channel_mean_v", "reference_mean_v")):
+            study[point] = Result(problem=f"record {path.name} lacks a rectified mean")
+        else:
+            study[point] = Result(record["figures"]["channel_mean_v"], record["figures"]["reference_mean_v"])
+    return study
+
+
+def failing(study):
+    return [f"{point}: {result.problem}" for point, result in study.items() if result.problem]
+
+
+def set_means(study, corner, level_db, seed=SEEDS[0]):
+    """Both rectified means of each consonant of one set, by consonant number."""
+    return {p.consonant: (r.channel_v, r.reference_v) for p, r in study.items()
+            if (p.corner, p.level_db, p.noise_seed) == (corner, level_db, seed) and not r.problem}
+
+
+def deviations(study, count):
+    """deviation_pct of each whole set, by corner and level, or the reason it has none."""
+    found = {}
+    for corner in CORNERS:
+        for level in LEVELS_DB:
+            means = set_means(study, corner, level)
+            if len(means) != count:
+                found[(corner, level)] = f"{count - len(means)} of {count} consonants have no means"
+                continue
+            try:
+                found[(corner, level)] = consonants.deviation(means, FLOOR_V)
+            except consonants.ConsonantError as error:
+                found[(corner, level)] = str(error)
+    return found
+
+
+def spread(study):
+    """deviation_pct of KA (initial) alone at the tone's level for each seed, by corner."""
+    found = {}
+    for corner in CORNERS:
+        values = {}
+        for seed in SEEDS:
+            means = set_means(study, corner, LEVELS_DB[0], seed).get(1)
+            try:
+                values[seed] = consonants.deviation({1: means}, FLOOR_V) if means else "no means"
+            except consonants.ConsonantError as error:
+                values[seed] = str(error)
+        found[corner] = values
+    return found
+
+
+def statistics(values):
+    """Mean, least, greatest and sample sigma of the numbers among values."""
+    numbers = [v for v in values if isinstance(v, float)]
+    if len(numbers) < 2:
+        return None
+    mean = sum(numbers) / len(numbers)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in numbers) / (len(numbers) - 1))
+    return mean, min(numbers), max(numbers), sigma
+
+
+def cell(value, digits=1):
+    return f"{value:.{digits}f}" if isinstance(value, float) else f"none ({value})"
+
+
+def document(study, table, notice, commands, jobs):
+    """The generated page: runs, the means of each set, deviation_pct of each set and the spread over seeds."""
+    names = [c.name for c in table]
+    lines = [notice, ""]
+    lines.append(pages.list_table("Runs of this study", ["run", "command"],
+                                  [[name, f"``{' '.join(command)}``"] for name, command in commands]))
+    lines.append(f"Each run averages the output from {SETTLE_S * 1e3:g} ms to {(SETTLE_S + WINDOW_S) * 1e3:g} ms "
+                 f"after the input starts. The floor of the reference's largest mean is {FLOOR_V * 1e3:g} mV. "
+                 f"``signoff sim`` ran with ``-j {jobs}``.\n")
+
+    # deviation of each set
+    found = deviations(study, len(table))
+    rows = [[corner, cell(found[(corner, LEVELS_DB[0])]), cell(found[(corner, LEVELS_DB[1])])] for corner in CORNERS]
+    lines.append(pages.list_table("deviation_pct of the whole set (%)",
+                                  ["corner", f"{LEVELS_DB[0]:g} dB (the tone's level)", f"{LEVELS_DB[1]:g} dB"], rows))
+
+    # means of each consonant
+    for level in LEVELS_DB:
+        header = ["consonant"] + [f"{corner} {what}" for corner in CORNERS for what in ("channel (mV)", "reference (mV)",
+                                                                                        "ratio")]
+        rows = []
+        for number, name in enumerate(names, 1):
+            row = [name]
+            for corner in CORNERS:
+                means = set_means(study, corner, level).get(number)
+                if means is None:
+                    row += ["none", "none", "none"]
+                    continue
+                ratio = f"{means[0] / means[1]:.3f}" if means[1] > 0 else "none"
+                row += [f"{means[0] * 1e3:.3f}", f"{means[1] * 1e3:.3f}", ratio]
+            rows.append(row)
+        lines.append(pages.list_table(f"Rectified means at {level:g} dB, seed {SEEDS[0]}", header, rows))
+
+    # spread over seeds
+    rows = []
+    for corner, values in spread(study).items():
+        summary = statistics(list(values.values()))
+        row = [corner] + [cell(values[s]) for s in SEEDS]
+        row += [f"{summary[0]:.1f}", f"{summary[1]:.1f} to {summary[2]:.1f}", f"{summary[3]:.1f}"] if summary else \
+            ["none", "none", "none"]
+        rows.append(row)
+    lines.append(pages.list_table("deviation_pct of KA (initial) alone at the tone's level over noise seeds (%)",
+                                  ["corner", *[f"seed {s}" for s in SEEDS], "mean", "range", "sigma"], rows))
+    return "\n".join(lines)
