@@ -16,9 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # Agreement of the reference's rectified mean with the sizing study's rectifier and lowpass
 BAND = 0.10
 
-# Settling time and window of the tone run; the tone is periodic, so a short window does
-TONE_SETTLE_S = 0.025
-TONE_WINDOW_S = 0.01
+# Settling time and window of the tone run in periods of f0; the window holds whole periods, because the ripple
+# is about half the shift
+SETTLE_PERIODS = 20
+WINDOW_PERIODS = 6
 
 
 def test_the_choice_defaults_to_ka_at_the_tone_level():
@@ -120,7 +121,7 @@ def test_the_reference_under_the_tone_matches_the_sizing_rectifier(design, tmp_p
     print(f"  f0 {ac['f0_hz']:.2f} Hz, Q {ac['q']:.4f}, peak {ac['peak_ohm'] / 1e6:.3f} MOhm")
     print(f"both systems under a tone of {amplitude * 1e12:.0f} pA at f0")
     values = bench.compare(header, netlist, tmp_path / "bench", ac, point, bench.tone_lines(ac["f0_hz"], amplitude),
-                           settle=TONE_SETTLE_S, window=TONE_WINDOW_S)
+                           settle=SETTLE_PERIODS / ac["f0_hz"], window=WINDOW_PERIODS / ac["f0_hz"])
     print(f"  reference {values['reference_mean_v'] * 1e3:.3f} mV, transistor channel "
           f"{values['channel_mean_v'] * 1e3:.3f} mV (lower, because the loop compresses the swing)")
 
