@@ -154,7 +154,26 @@ def cell(value, digits=1):
     return f"{value:.{digits}f}" if isinstance(value, float) else f"none ({value})"
 
 
-def document(study, table, notice, commands, jobs):
+def analysis_table(study, analysis):
+    """State equation (1) and its linear form under KA (initial), beside the bench's figures."""
+    rows = []
+    for (corner, level), found in analysis.items():
+        means = set_means(study, corner, level).get(1)
+        bench = f"{100 * abs(means[0] - means[1]) / means[1]:.1f}" if means and means[1] > 0 else "none"
+        rows.append([corner, f"{level:g}",
+                     f"{found['nonlinear_up_v'] * 1e3:.1f} / {found['nonlinear_down_v'] * 1e3:.1f}",
+                     f"{found['linear_up_v'] * 1e3:.1f} / {found['linear_down_v'] * 1e3:.1f}",
+                     f"{found['channel_i7_a'] * 1e12:.2f} / {found['reference_i7_a'] * 1e12:.2f}",
+                     cell(found["current_deviation_pct"]),
+                     f"{found['channel_out_v'] * 1e3:.2f} / {found['reference_out_v'] * 1e3:.2f}",
+                     cell(found["output_deviation_pct"]), bench])
+    return pages.list_table("State equation (1) under KA (initial), seed 1, against the bench",
+                            ["corner", "level (dB)", "node 2 by (1), up / down (mV)", "node 2 linear (mV)",
+                             "I7 mean, (1) / linear (pA)", "I7 deviation (%)", "output estimate (mV)",
+                             "output estimate deviation (%)", "bench deviation (%)"], rows)
+
+
+def document(study, table, notice, commands, jobs, analysis=None):
     """The generated page: runs, the means of each set, deviation_pct of each set and the spread over seeds."""
     names = [c.name for c in table]
     lines = [notice, ""]
@@ -197,4 +216,62 @@ def document(study, table, notice, commands, jobs):
         rows.append(row)
     lines.append(pages.list_table("deviation_pct of KA (initial) alone at the tone's level over noise seeds (%)",
                                   ["corner", *[f"seed {s}" for s in SEEDS], "mean", "range", "sigma"], rows))
+    if analysis:
+        lines.append(analysis_table(study, analysis))
     return "\n".join(lines)
+
+
+def state_analysis(design, consonant, corner, seed=SEEDS[0], level_db=LEVELS_DB[0], settle=SETTLE_S,
+                   window=WINDOW_S, rate=consonants.RATE_HZ):
+    """State equation (1) of the corner's loop and its linear form, both driven by the consonant, and the
+    rectifier current of (4) with the design's dead zone, averaged over the bench's window.
+
+    The rectifier follows node 2 at once, as (4) has it. The output of the log-domain lowpass is estimated from
+    the mean current alone, n9 Vt ln(1 + gain I7/I_K), which leaves out the ripple.
+    """
+    import numpy as np
+    from scipy import integrate, signal
+
+    from rufmatch.sizing import design as sizing, dynamics, rectifier, rectify
+
+    values, figures = design["values"], design["figures"][corner]
+    loop = dynamics.checked(sizing.loop_values(values, figures))
+    rms = design["currents"]["I_E0"] / math.sqrt(2) * 10 ** (level_db / 20)
+    wave = consonants.synthesise(consonant, seed, settle + window, rms, rate)
+    times = np.arange(len(wave) + 1) / rate
+    samples = np.concatenate([[0.0], wave])
+
+    # integrate (1) from rest, the input between samples as the bench's source plays it
+    def field(t, x):
+        return np.array(dynamics.rates(x[0], x[1], loop, float(np.interp(t, times, samples))))
+
+    def slope(t, x):
+        return dynamics.jacobian(loop, point=(x[0], x[1]))
+
+    step = 1 / (3 * rate)
+    solution = integrate.solve_ivp(field, (0, times[-1]), [0.0, 0.0], method="Radau", jac=slope, rtol=1e-7,
+                                   atol=1e-9, max_step=step, dense_output=True)
+    if solution.status != 0:
+        raise consonants.ConsonantError(f"state equation (1) did not integrate: {solution.message}")
+    grid = np.arange(int(round(times[-1] / step))) * step
+    nonlinear = solution.sol(grid)[1]
+
+    # integrate the linear form about rest
+    matrix = dynamics.jacobian(loop, point=(0.0, 0.0))
+    _, linear, _ = signal.lsim((matrix, [[0.0], [1 / loop["C2"]]], [[0.0, 1.0]], [[0.0]]),
+                               np.interp(grid, times, samples), grid)
+
+    # rectify both swings as (4) does, and estimate the output of each
+    currents = rectifier.currents(values)
+    slope_v = figures["n1"] * figures["V_t"]
+    kept = grid >= settle
+    means = [float(np.mean(np.maximum(0.0, currents["I6"] - currents["I5"] * np.exp(v[kept] / slope_v))))
+             for v in (nonlinear, linear)]
+    gain, n9 = rectify.gain(values), design["rectifier"]["n9"][corner]
+    outputs = [n9 * figures["V_t"] * math.log1p(gain * i / currents["I_K"]) for i in means]
+    return {"nonlinear_up_v": float(nonlinear[kept].max()), "nonlinear_down_v": float(nonlinear[kept].min()),
+            "linear_up_v": float(linear[kept].max()), "linear_down_v": float(linear[kept].min()),
+            "channel_i7_a": means[0], "reference_i7_a": means[1],
+            "current_deviation_pct": 100 * abs(means[0] - means[1]) / means[1] if means[1] > 0 else None,
+            "channel_out_v": outputs[0], "reference_out_v": outputs[1],
+            "output_deviation_pct": 100 * abs(outputs[0] - outputs[1]) / outputs[1] if outputs[1] > 0 else None}

@@ -99,3 +99,34 @@ def test_the_spread_over_seeds(tmp_path):
     assert (least, greatest) == pytest.approx((25.0, 45.0)) and mean == pytest.approx(35.0)
     assert sigma == pytest.approx(7.905694, rel=1e-6)
     assert study_code.statistics([1.0, "no means"]) is None
+
+
+def test_state_equation_one_is_linear_at_a_small_level(design):
+    from rufmatch import consonants
+
+    print("integrating (1) and its linear form under KA (initial) 40 dB below the tone's level, 15 ms")
+    ka = consonants.find(consonants.read_table(), "KA (initial)")
+    found = study_code.state_analysis(design, ka, "tt", level_db=-40.0, settle=0.005, window=0.01)
+    print(f"  up {found['nonlinear_up_v'] * 1e6:.1f} uV against {found['linear_up_v'] * 1e6:.1f} uV, "
+          f"down {found['nonlinear_down_v'] * 1e6:.1f} uV against {found['linear_down_v'] * 1e6:.1f} uV, "
+          f"I7 {found['channel_i7_a']:.3g} A")
+    assert found["nonlinear_up_v"] == pytest.approx(found["linear_up_v"], rel=0.02)
+    assert found["nonlinear_down_v"] == pytest.approx(found["linear_down_v"], rel=0.02)
+    assert found["channel_i7_a"] == 0 and found["current_deviation_pct"] is None
+
+
+def test_the_page_holds_every_table(tmp_path):
+    from rufmatch import consonants
+
+    table = consonants.read_table()[:COUNT]
+    study = full(tmp_path)
+    analysis = {("tt", 0.0): {"nonlinear_up_v": 0.0135, "nonlinear_down_v": -0.0169, "linear_up_v": 0.0256,
+                              "linear_down_v": -0.0261, "channel_i7_a": 2.7e-11, "reference_i7_a": 5.0e-11,
+                              "current_deviation_pct": 46.0, "channel_out_v": 0.026, "reference_out_v": 0.039,
+                              "output_deviation_pct": 33.2}}
+    page = study_code.document(study, table, ".. notice", [("set", ["signoff", "sim"])], 5, analysis)
+    print(page[:400])
+    for title in ("Runs of this study", "deviation_pct of the whole set", "Rectified means at 0 dB",
+                  "Rectified means at -6 dB", "over noise seeds", "State equation (1)"):
+        assert title in page
+    assert "KA (initial)" in page and "50.0" in page
