@@ -434,11 +434,9 @@ consonant bench were planned, one reviewer read the requirements, the plan,
 the locked specification and the sign-off command's help, applied the
 guard-ring rule to the built layouts with a KLayout script, and probed the
 sign-off command in a copy of the project. Its rows on the crossing study
-(C1) and the mismatch target (C3) and its point on parallel tone runs are
-covered as the second table below gives. Its row on the consonant bench (C2)
-is covered by work that is not done yet, and its item stays on
-``signoff/pending`` as rufmatch:bench:consonant. The two points on the guard
-ring are covered as follows.
+(C1), the consonant bench (C2) and the mismatch target (C3) and its point on
+parallel tone runs are covered as the second table below gives. The two
+points on the guard ring are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -497,6 +495,34 @@ ring are covered as follows.
        8198921 (least f0 928.4 Hz at ss, 70 C, 1.08 V).
        ``test_the_study_configuration_stands_apart`` holds the corners of the
        study, and ``signoff lock`` passes with the file in place.
+   * - C2
+     - At 20 dB below the tone's level no consonant reaches T7's threshold
+       (about -5 mV at node 2), so every ratio is leakage noise. At full
+       level KA's rectified mean moves 6.5 % for each 0.01 of dead zone, and
+       KA's F2 (1188 Hz, +23 dB) sits 4.8 dB down a reference centred on
+       1043 Hz but 0.4 dB down the ff channel, so a reference from the design
+       file is wrong at each corner. The rectifier input is an inner net of
+       the extracted channel, and a schematic copy of the rectifier lacks its
+       node capacitance.
+     - serious
+     - The consonant bench takes the reference's f0, Q and peak gain from an
+       ac run of the same extracted netlist in the same bench run
+       (``test_the_reference_takes_the_ac_benchs_figures`` holds them to the
+       ac bench's figures of the same sign-off run at tt, ss and ff). The
+       reference drives the bp port of a second instance of the extracted
+       channel through an ideal voltage source at the rest voltage of bp, so
+       both systems share the extracted rectifier and lowpass
+       (``benches/consonant.sp``). Under the centre tone the reference's
+       rectified mean agrees with the sizing study's rectifier and lowpass
+       driven by the same linear swing within 0.04 % on the schematic at tt
+       (``test_the_reference_under_the_tone_matches_the_sizing_rectifier``).
+       The study's second level is 6 dB down, and the bench and the study
+       fail a set whose reference's largest mean lies under 1 mV
+       (``test_deviation_refuses_a_reference_under_the_floor``,
+       ``test_a_set_under_the_floor_has_no_deviation``). The bench states its
+       window (20 ms settling, 80 ms average), CI runs KA (initial) alone at
+       each corner, and ``make consonants`` gives the spread over five seeds
+       (``doc/consonants.rst``, STUDY_RUN).
    * - C3
      - ``signoff sim`` writes only each row's statistic to values.csv, and
        with one unsolved sample the row reads "not measured", so the

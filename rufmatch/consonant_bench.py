@@ -86,8 +86,8 @@ def deck_text(template, reference_lines, settle=SETTLE_S, window=WINDOW_S, rate=
     except ValueError:
         raise BenchError("the consonant deck has no .control line") from None
     circuit = ["* linear reference: ideal-transconductor bandpass", *reference_lines]
-    times = [f"let step = {1 / (STEPS * rate):.10g}", f"let settle = {settle:.10g}", f"let middle = {settle + window / 2:.10g}",
-             f"let stop = {settle + window:.10g}"]
+    times = [f"let step = {1 / (STEPS * rate):.10g}", f"let settle = {settle:.10g}",
+             f"let middle = {settle + window / 2:.10g}", f"let stop = {settle + window:.10g}"]
     return "\n".join([*lines[:control], *circuit, "", lines[control], *times, *lines[control + 1:]]) + "\n"
 
 
@@ -128,7 +128,7 @@ def rectified(run):
 
 
 def systems(deck, header, netlist, folder, point, drive):
-    """Both systems under one input, solved by Newton from the given rest point of both channels."""
+    """Both systems under one input, from the given rest point of both channels."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, circuit, control = powerup.split_deck(Path(deck).read_text())

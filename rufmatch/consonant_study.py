@@ -191,8 +191,8 @@ def document(study, table, notice, commands, jobs, analysis=None):
 
     # means of each consonant
     for level in LEVELS_DB:
-        header = ["consonant"] + [f"{corner} {what}" for corner in CORNERS for what in ("channel (mV)", "reference (mV)",
-                                                                                        "ratio")]
+        header = ["consonant"] + [f"{corner} {what}" for corner in CORNERS
+                                  for what in ("channel (mV)", "reference (mV)", "ratio")]
         rows = []
         for number, name in enumerate(names, 1):
             row = [name]

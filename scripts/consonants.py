@@ -3,7 +3,6 @@ import argparse
 import json
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rufmatch import consonant_study as study_code  # noqa: E402
-from rufmatch import consonants, pages  # noqa: E402
+from rufmatch import consonants, pages, studies  # noqa: E402
 from rufmatch.records import VARIABLE  # noqa: E402
 
 PAGE = ROOT / "doc" / "generated" / "consonants.rst"
@@ -20,25 +19,6 @@ FIGURE = ROOT / "doc" / "figures" / "consonants.png"
 
 def say(text):
     print(f"consonants: {text}", flush=True)
-
-
-def simulate(run, jobs, env):
-    """One signoff sim, its output echoed and kept in the study's log; returns its exit status."""
-    command = run.command(jobs)
-    log = ROOT / study_code.OUT / "logs" / f"{run.name}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    say(f"{run.name}: {' '.join(command)}")
-    start = time.monotonic()
-    with open(log, "w") as handle:
-        handle.write(" ".join(command) + "\n")
-        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True)
-        for line in process.stdout:
-            handle.write(line)
-            print(f"  {run.name}: {line.rstrip()}", flush=True)
-        status = process.wait()
-    say(f"{run.name}: exit {status} after {time.monotonic() - start:.0f} s")
-    return status
 
 
 def chart(study, table, path):
@@ -92,7 +72,8 @@ def main():
     # run each signoff sim in turn
     statuses, start = {}, time.monotonic()
     for run in runs:
-        statuses[run.name] = simulate(run, args.jobs, env)
+        statuses[run.name] = studies.simulate(run.name, run.command(args.jobs),
+                                              ROOT / study_code.OUT / "logs" / f"{run.name}.log", env, say)
     say(f"all runs done after {time.monotonic() - start:.0f} s")
 
     # integrate state equation (1) under KA (initial) at each corner and level
@@ -122,12 +103,7 @@ def main():
     problems = study_code.failing(study)
     problems += [f"set at {corner}, {level:g} dB: {value}" for (corner, level), value in found.items()
                  if not isinstance(value, float)]
-    problems += [f"run {name} exited {status}" for name, status in statuses.items() if status]
-    for problem in problems:
-        say(f"FAIL {problem}")
-    if problems:
-        sys.exit(f"consonants: {len(problems)} problems")
-    say("every run asked for has both means")
+    studies.conclude(problems, statuses, say, "consonants", "every run asked for has both means")
 
 
 if __name__ == "__main__":

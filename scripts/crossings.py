@@ -2,15 +2,13 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rufmatch import crossings, pages  # noqa: E402
+from rufmatch import crossings, pages, studies  # noqa: E402
 from rufmatch.records import VARIABLE  # noqa: E402
 
 PAGE = ROOT / "doc" / "generated" / "crossings.rst"
@@ -20,41 +18,26 @@ def say(text):
     print(f"crossings: {text}", flush=True)
 
 
-def watch(run, folder, done, start):
+def watcher(run, folder):
     """Print each record of the run as it is filed, because signoff sim prints its figures only at its end."""
-    pending = [(point, bench) for point in run.points() for bench in run.benches]
-    while True:
-        finished = done.is_set()
-        filed = [(p, b) for p, b in pending if crossings.record_path(folder, p, b).is_file()]
-        for point, bench in filed:
-            say(f"{run.name}: {bench} at {point} filed after {time.monotonic() - start:.0f} s")
-        pending = [pair for pair in pending if pair not in filed]
-        if finished or not pending:
-            break
-        done.wait(10)
+    def watch(done, start):
+        pending = [(point, bench) for point in run.points() for bench in run.benches]
+        while True:
+            finished = done.is_set()
+            filed = [(p, b) for p, b in pending if crossings.record_path(folder, p, b).is_file()]
+            for point, bench in filed:
+                say(f"{run.name}: {bench} at {point} filed after {time.monotonic() - start:.0f} s")
+            pending = [pair for pair in pending if pair not in filed]
+            if finished or not pending:
+                break
+            done.wait(10)
+    return watch
 
 
 def simulate(run, jobs, out, env, folder):
     """One signoff sim, its output echoed and kept in the run's log; returns its exit status."""
-    command = run.command(jobs, out=out)
-    log = ROOT / out / "logs" / f"{run.name}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    say(f"{run.name}: {' '.join(command)}")
-    start, done = time.monotonic(), threading.Event()
-    watcher = threading.Thread(target=watch, args=(run, folder, done, start), daemon=True)
-    watcher.start()
-    with open(log, "w") as handle:
-        handle.write(" ".join(command) + "\n")
-        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True)
-        for line in process.stdout:
-            handle.write(line)
-            print(f"  {run.name}: {line.rstrip()}", flush=True)
-        status = process.wait()
-    done.set()
-    watcher.join()
-    say(f"{run.name}: exit {status} after {time.monotonic() - start:.0f} s")
-    return status
+    return studies.simulate(run.name, run.command(jobs, out=out), ROOT / out / "logs" / f"{run.name}.log", env, say,
+                            watcher(run, folder))
 
 
 def main():
@@ -99,13 +82,8 @@ def main():
     for stop in stops:
         say(f"stop at {stop.point}: {stop.bench}, {stop.rule}: {stop.figure}")
     say(f"{len(stops)} stops")
-    problems = crossings.failing(study) + crossings.bias_faults(study)
-    problems += [f"run {name} exited {status}" for name, status in statuses.items() if status]
-    for problem in problems:
-        say(f"FAIL {problem}")
-    if problems:
-        sys.exit(f"crossings: {len(problems)} problems")
-    say("every point asked for has a solved record")
+    studies.conclude(crossings.failing(study) + crossings.bias_faults(study), statuses, say, "crossings",
+                     "every point asked for has a solved record")
 
 
 if __name__ == "__main__":

@@ -36,16 +36,19 @@ the phase portraits of `doc/figures/` (it installs matplotlib, the `plot`
 extra of `pyproject.toml`, which `make` installs), and `make doc-tables` writes the tables of
 `doc/generated/` from the design file. Run both after a change to the sizing.
 
-Two studies run outside CI and write generated pages that are committed with
+Three studies run outside CI and write generated pages that are committed with
 their guides. Set the cores with `JOBS=N` (every core when it is not given).
 
 | target | what it runs | guide |
 |---|---|---|
 | `make mc SAMPLES=300` | the gain_sigma and zero_shift rows with SAMPLES samples (300 when not given) at tt, ss and ff through `signoff sim --samples`, after a `signoff run signoff/channel.toml`, whose 40-sample figures it prints beside its own | `doc/mc.rst` |
+| `make consonants` | the consonant bench on all 20 consonants of the formant table at tt, ss and ff, at the tone's level and 6 dB below it, and on KA (initial) with five noise seeds, from `signoff/consonants.toml`, beside an integration of state equation (1) | `doc/consonants.rst` |
 | `make crossings` | the ac, op and tone benches at every crossing of 0 C, 27 C and 70 C with 1.08 V, 1.2 V and 1.32 V at tt, ss and ff, the passive corners against the transistors, the shift bench at two crossings, and the ac bench again with a bias proportional to absolute temperature, from `signoff/crossings.toml` | `doc/crossings.rst` |
 
-Both read the records that the project's bench commands file, one JSON file
-for each run, under `build/mc/` (or the folder that `RUFMATCH_RECORDS` names).
+They read the records that the project's bench commands file, one JSON file
+for each run, under `build/mc/` (or the folder that `RUFMATCH_RECORDS` names,
+which the crossing and consonant studies set to folders of their own under
+`build/`).
 
 ## Sign-off
 
@@ -79,10 +82,20 @@ fingerprint of ngspice and the kit's files. Both benches exit non-zero unless
 the nominal tone output lies above the nominal rest output, and on an
 unreadable cache.
 
+The consonant bench, `benches/consonant.py`, drives the channel with a
+synthetic consonant and compares its rectified mean with that of a linear
+reference of ideal transconductors, which has the f0, Q and peak gain of an ac
+run of the same netlist at the same corner and drives the bp port of a second
+instance of the channel. It prints deviation_pct (the consonant_agreement
+stretch row) for KA (initial) at the tone's level, noise seed 1, with the
+means averaged from 20 ms to 100 ms after the input starts, and it exits
+non-zero when the reference's mean lies below 1 mV. Both channels start from
+the op bench's cached rest point. `doc/consonants.rst` is its guide.
+
 The specification is in `signoff/channel.limits.toml` and
 `signoff/buffer.limits.toml`, copies of the locked files that the project never
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
-and faults of the channel. Its benches (ac, ac_ptat, op, shift, tone) run on the
+and faults of the channel. Its benches (ac, ac_ptat, op, shift, tone, consonant) run on the
 extracted `channel`, and signoff also runs DRC and LVS on the `rectifier` and
 `lowpass` cells. Four faults are planted in the channel. Two sit where the
 channel reads the design file, and both must fail the centre_frequency row:
@@ -129,9 +142,11 @@ netlist. Every binding row of `signoff/channel.limits.toml` is met at tt, ss
 and ff, all four faults of the channel are caught, and `signoff run
 signoff/channel.toml` ends in SIGNOFF PASS. The figures below are from the
 `signoff run signoff/channel.toml` (SIGNOFF PASS) in a clean clone of commit
-8198921 on 5 cores. The project's own rows of `signoff/pending` (the buffer's
-part of the crossing study, the consonant bench and the hand-over views) stay
-open, so no release is cut.
+8198921 on 5 cores, but for the consonant_agreement row, whose bench came later
+(`.ci/run` on a clean clone of commit 391cc05 on 2 cores, whose sign-off run also ended in
+SIGNOFF PASS). The project's own rows of `signoff/pending` (the buffer's
+part of the crossing study and the hand-over views) stay open, so no release
+is cut.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -144,6 +159,7 @@ open, so no release is cut.
 | q_ptat (0 C and 70 C, 1.08 V and 1.32 V) | 5.267 to 5.369 | 5.235 to 5.335 | 5.279 to 5.414 | 4.343 to 6.513 |
 | area (um2) | 26169 | | | 40000 |
 | lowpass_ripple (%, stretch, unmet) | 45.3 | 33.5 | 59.1 | 10 |
+| consonant_agreement (%, stretch, unmet, KA (initial)) | 37.9 | 24.5 | 43.3 | 20 |
 
 The op bench gives the rest levels below, and the tone bench the nominal tone
 shift (the settled mean output under the centre tone, less the rest output).
@@ -157,7 +173,9 @@ The output rises with signal at every corner.
 
 The lowpass_ripple stretch row is out of reach with the 50 Hz cutoff that the
 sizing study chose, as it predicted (38 % to 61 %). The consonant_agreement
-stretch row has no bench yet. Two rows of the project's own hold the
+stretch row is out of reach with the paper's loop at the tone's level, because
+the loop compresses the node 2 swing where the linear reference does not.
+`doc/consonants.rst` gives the analysis and the whole consonant set. Two rows of the project's own hold the
 quiescent current and the bias diode's current at all 27 crossings of tt, ss
 and ff with 0 C, 27 C and 70 C and 1.08 V, 1.2 V and 1.32 V (6.992 nA to
 7.009 nA, and 0.99972 nA to 1.00000 nA). Two more hold f0 and Q at 0 C and 70 C with
@@ -187,13 +205,14 @@ PMOS mirror from the bias is a 7 by 9 common-centroid grid that holds MP0, MP1,
 MP2, MP3, T6 and MPK, the I_E0 mirror is 3 by 9, and T1 and T5 share one
 pattern. The centroid check reads 0.000 nm for all five matched groups.
 
-Three cases of the tests after sign-off are listed misses, printed on every
-run, which do not fail CI:
+Four cases of the tests after sign-off are listed misses, which do not fail CI.
+pytest prints each again under "listed misses" at the end of its run:
 
 | test | miss |
 |---|---|
 | `test_gain_sigma.py` | The sizing study predicts 0.060 dB of gain sigma at tt against 0.102 dB measured (ratio 0.59, outside the factor of 1.5). The samples' f0 spreads by 1.07 %, more than the study's mirror and MIM errors give. |
 | `test_powerup_extracted.py`, start-up | With a 10 ms supply ramp and the bias ahead of it, ngspice stops with a time step too small on ibias at ss, 0 C and 1.32 V. The five other start-ups reach the solved point. |
+| `test_consonant.py` | The consonant_agreement stretch row is unmet at every corner (table above). |
 | `test_powerup_extracted.py`, ladder | ngspice's own gmin and source stepping do not converge on the extracted channel at tt. At ss, 0 C and 1.32 V they converged in the CI run of commit 9d7220a (and agreed with the solved point) but not in an earlier run, so both crossings are listed and either outcome is accepted there. |
 
 `input_pair`, the NMOS input pair of the buffer, is two sg13_lv_nmos devices of
@@ -225,14 +244,14 @@ review of that change.
 
 | folder | content |
 |---|---|
-| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, ngspice runner, power-up of a bench, the shift and tone benches and their nominal cache, the records of bench runs, the statistics of the mismatch study and the judgement of the crossing study |
+| `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, ngspice runner, power-up of a bench, the shift and tone benches and their nominal cache, the consonant inputs, the linear reference and the consonant bench, the records of bench runs, the statistics of the mismatch study, the judgement of the crossing study, the sets of the consonant study and the runner of the studies |
 | `rufmatch/checks/` | the project's own checks: the centroid check, the gradient test, the guard-ring check, and the check of ngspice's transient fallback |
 | `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
 | `blocks/` | one file a block (the bandpass, the rectifier, the lowpass, the whole channel, the input pair): its schematic and its layout |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlist, and the power-up driver that runs them |
 | `signoff/` | the sign-off configurations, the copies of the locked limits, the pending list, and the crossing study's own configuration |
-| `scripts/` | entry points for the netlist writer, for KLayout, for the generated pages and figures, and for the mismatch and crossing studies |
-| `doc/` | the sizing guide, the mismatch and crossing studies, each with its generated tables and figures, the design review table and changes to the plan |
+| `scripts/` | entry points for the netlist writer, for KLayout, for the generated pages and figures, for the writer of the formant table, and for the mismatch, crossing and consonant studies |
+| `doc/` | the sizing guide, the mismatch, crossing and consonant studies, each with its generated tables and figures, the design review table and changes to the plan |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 
 The layout code runs inside `klayout -zz -r` with `KLAYOUT_PATH` set to the
