@@ -8,7 +8,7 @@ DESIGN := build/sizing/channel.json
 BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 
-.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-table
+.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-analysis consonant-table
 
 all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
 
@@ -57,6 +57,11 @@ crossings: all
 # KA (initial) over five noise seeds, outside CI, and write doc/generated/consonants.rst with its chart
 consonants: all
 	$(PY) scripts/consonants.py --jobs $(JOBS)
+
+# integrate state equation (1) and its linear form under every consonant at tt, ss and ff, outside CI, and write
+# doc/generated/consonant_analysis.rst
+consonant-analysis: $(DESIGN)
+	$(PY) scripts/consonant_analysis.py --jobs $(JOBS)
 
 # write the formant table that the consonant bench reads from a copy of the paper, given as PAPER
 consonant-table:

@@ -275,3 +275,35 @@ def state_analysis(design, consonant, corner, seed=SEEDS[0], level_db=LEVELS_DB[
             "current_deviation_pct": 100 * abs(means[0] - means[1]) / means[1] if means[1] > 0 else None,
             "channel_out_v": outputs[0], "reference_out_v": outputs[1],
             "output_deviation_pct": 100 * abs(outputs[0] - outputs[1]) / outputs[1] if outputs[1] > 0 else None}
+
+
+def analysis_deviation(found, table, corner):
+    """deviation_pct of the set from the output estimates of state_analysis at one corner, or why there is none."""
+    means = {c.name: (found[(corner, c.name)]["channel_out_v"], found[(corner, c.name)]["reference_out_v"])
+             for c in table}
+    try:
+        return consonants.deviation(means, FLOOR_V)
+    except consonants.ConsonantError as error:
+        return str(error)
+
+
+def analysis_page(found, table, notice):
+    """The generated page of state equation (1) under every consonant at the tone's level, seed 1."""
+    lines = [notice, ""]
+    header = ["consonant"] + [f"{corner} {what}" for corner in CORNERS for what in ("(1) (mV)", "linear (mV)")]
+    rows = []
+    for consonant in table:
+        row = [consonant.name]
+        for corner in CORNERS:
+            result = found[(corner, consonant.name)]
+            row += [f"{result['channel_out_v'] * 1e3:.2f}", f"{result['reference_out_v'] * 1e3:.2f}"]
+        rows.append(row)
+    rows.append(["deviation_pct of the set (%)"] + [item for corner in CORNERS
+                                                   for item in (cell(analysis_deviation(found, table, corner)), "")])
+    lines.append(pages.list_table("Output estimates from state equation (1) and from its linear form, the tone's "
+                                  "level, seed 1", header, rows))
+    rows = [[c.name] + [f"{found[('tt', c.name)][key] * 1e3:.1f}" for key in
+                        ("nonlinear_up_v", "nonlinear_down_v", "linear_up_v", "linear_down_v")] for c in table]
+    lines.append(pages.list_table("Node 2 at tt from state equation (1) and from its linear form (mV)",
+                                  ["consonant", "(1) up", "(1) down", "linear up", "linear down"], rows))
+    return "\n".join(lines)

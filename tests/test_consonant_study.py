@@ -130,3 +130,23 @@ def test_the_page_holds_every_table(tmp_path):
                   "Rectified means at -6 dB", "over noise seeds", "State equation (1)"):
         assert title in page
     assert "KA (initial)" in page and "50.0" in page
+
+
+def test_the_analysis_page_takes_the_worst_consonant(tmp_path):
+    from rufmatch import consonants
+
+    table = consonants.read_table()[:2]
+    found = {}
+    for corner in study_code.CORNERS:
+        for k, consonant in enumerate(table):
+            found[(corner, consonant.name)] = {"channel_out_v": 0.010 + 0.030 * k, "reference_out_v": 0.020,
+                                               "nonlinear_up_v": 0.01, "nonlinear_down_v": -0.02,
+                                               "linear_up_v": 0.02, "linear_down_v": -0.02}
+    value = study_code.analysis_deviation(found, table, "ss")
+    print(f"channel estimates 10 mV and 40 mV against 20 mV: {value:.1f} %")
+    assert value == pytest.approx(100.0)
+    page = study_code.analysis_page(found, table, ".. notice")
+    assert "100.0" in page and "KA (tense)" in page
+    for key in found:
+        found[key]["reference_out_v"] = 0.0005
+    assert "below the floor" in study_code.analysis_deviation(found, table, "tt")
