@@ -126,7 +126,7 @@ Running the study
 
 Run the study from the project's root after ``make``::
 
-    make consonants JOBS=5
+    make consonants JOBS=6
 
 ``scripts/consonants.py`` runs ``signoff sim signoff/consonants.toml
 consonant`` twice at tt, ss and ff: all 20 consonants at the tone's level and
@@ -153,7 +153,95 @@ It writes ``doc/generated/consonants.rst`` and the bar chart
 Results
 -------
 
+The page below is written by ``make consonants JOBS=6`` in a clean clone of
+commit fc6b35b (the commit that its first line names), with 6 of the machine's
+8 cores. Its 132 bench runs took 4823 s: 4260 s for the whole set at both
+levels and 564 s for the other four seeds.
+
+Over the whole set at the tone's level deviation_pct is 39.1 % at tt, 82.9 %
+at ss and 43.3 % at ff, against the stretch row's 20 %. 6 dB down it is
+40.3 %, 57.8 % and 57.6 %. Most of the consonants that pass T7's dead zone fall
+into two groups (DA (tense), for one, lies in the first at ff and in the
+second at ss).
+
+- Consonants whose strongest formants lie near the centre (KA (initial),
+  KA (tense), BA (initial), BA (tense)) give the channel a smaller mean than
+  the reference at tt and ss, from 0.54 to 0.79 of it at the tone's level
+  (at ff KA (initial) gives 0.57, KA (tense) 0.85, BA (initial) 0.91 and
+  BA (tense) 1.09). The loop compresses the swing of node 2: under KA (initial)
+  at tt, state equation (1) gives +13.5 / -16.9 mV where its linear form gives
+  +25.6 / -26.1 mV, and in the set run of this study the bench's bp moved
+  +14.0 / -16.7 mV about its rest and the reference +25.1 / -25.6 mV (the
+  records' bp_max_v and bp_min_v less rest_bp_v, and lin_max_v and lin_min_v).
+- Consonants whose strongest formants lie away from the centre (KA (final),
+  DA (initial), DA (final), BA (final), RA (tense)) give the channel a larger
+  mean than the reference at tt and ss, by up to 30.8 mV (KA (final) at ss,
+  40.99 mV against 10.23 mV). Here the loop passes more than its linear form:
+  under KA (final) at tt, state equation (1) swings node 2 by
+  +25.3 / -33.1 mV and its linear form by +16.3 / -18.0 mV, and in the set run
+  the bench's bp moved +28.1 / -35.9 mV and the reference +16.0 / -17.8 mV.
+  The swing is lopsided, larger downwards, which is the side that T7 passes.
+
+The largest difference of the set at the tone's level is KA (final) at tt and
+ss (20.0 mV and 30.8 mV, the channel high) and KA (initial) at ff (20.6 mV,
+the channel low).
+
+Both groups appear in state equation (1) itself, so neither needs the layout
+or the devices. ``make consonant-analysis`` (below) integrates (1) and its linear
+form under every consonant with the sizing study's values and no simulator,
+and it puts deviation_pct of the set at the tone's level at 49.9 % (tt), 91.9 %
+(ss) and 39.1 % (ff). It finds the same two groups as the bench: KA (final)
+comes out at 52.0 mV against 22.3 mV at tt, DA (final) at 40.1 mV against
+18.4 mV and RA (tense) at 12.8 mV against 0.5 mV. For KA (initial) alone, the
+row that CI measures, (1) gives 33.2 %, 21.6 % and 39.1 % against the bench's
+37.9 %, 24.5 % and 43.3 % (the last table of the page below). The estimate
+leaves out the ripple of the lowpass and the rectifier's own dynamics. It
+agrees with the bench within 5 points for KA (initial) and within 11 points
+for the whole set.
+
+6 dB down, half the consonants or more at each corner fall under T7's dead
+zone in both systems (their means are T7's leakage, about -10 uV at tt), and
+the differences of those that pass it are divided by a smaller reference, so
+the deviation is no smaller. The largest difference there is BA (tense) at
+tt (the channel low), KA (final) at ss (high) and KA (initial) at ff (low).
+The bench and the study compare the reference's largest mean with the floor
+of 1 mV, and every set clears it (the smallest, ss at -6 dB, has 5.30 mV).
+
+Over five noise seeds the deviation of KA (initial) alone at the tone's level
+has a mean of 39.6 % at tt (33.1 % to 42.7 %, sigma 4.1), 29.9 % at ss
+(13.6 % to 38.6 %, sigma 10.8) and 43.2 % at ff (42.6 % to 43.7 %, sigma 0.4).
+An 80 ms window holds only about 80 periods of f0 of a noise input. The seed
+moves the figure most at ss, where the reference's mean under KA (initial) is
+smallest (11.8 mV, against 26.6 mV at tt and 47.5 mV at ff); there seed 3
+brings KA (initial) alone to 13.6 %, under the row's 20 %, while the whole set
+at ss stands at 82.9 %.
+
+The consonant_agreement row is therefore out of reach for the paper's loop at
+the level that the specification sets, at every corner: the compression of
+the centre consonants alone puts KA (initial) above 20 % at tt and ff for every
+seed, and over the whole set the figure is 39.1 %, 82.9 % and 43.3 %, led
+by KA (final) at tt and ss. A design that met the row would need a loop whose
+large-signal response follows its small-signal one, which is not the loop of
+the plan. The row stays a
+stretch row printed as unmet by every ``signoff run``, and
+``tests/after_signoff/test_consonant.py`` lists it as a miss in the CI log.
+
 .. include:: generated/consonants.rst
 
 .. image:: figures/consonants.png
    :alt: rectified means of the transistor channel and of the linear reference for each consonant
+
+State equation (1) under every consonant
+----------------------------------------
+
+Run it from the project's root after ``make``::
+
+    make consonant-analysis JOBS=3
+
+``scripts/consonant_analysis.py`` integrates state equation (1) of each
+corner's loop and its linear form under all 20 consonants at the tone's level,
+seed 1, rectifies both node 2 waveforms as equation (4) does with the design's
+dead zone, and estimates the output as the study does. It runs no simulator,
+took about 7 minutes on 3 cores, and writes ``doc/generated/consonant_analysis.rst``.
+
+.. include:: generated/consonant_analysis.rst

@@ -522,7 +522,8 @@ points on the guard ring are covered as follows.
        ``test_a_set_under_the_floor_has_no_deviation``). The bench states its
        window (20 ms settling, 80 ms average), CI runs KA (initial) alone at
        each corner, and ``make consonants`` gives the spread over five seeds
-       (``doc/consonants.rst``, STUDY_RUN).
+       (``doc/consonants.rst``, ``make consonants JOBS=6`` on a clean clone of
+       commit fc6b35b).
    * - C3
      - ``signoff sim`` writes only each row's statistic to values.csv, and
        with one unsolved sample the row reads "not measured", so the

@@ -36,16 +36,17 @@ the phase portraits of `doc/figures/` (it installs matplotlib, the `plot`
 extra of `pyproject.toml`, which `make` installs), and `make doc-tables` writes the tables of
 `doc/generated/` from the design file. Run both after a change to the sizing.
 
-Three studies run outside CI and write generated pages that are committed with
+Four studies run outside CI and write generated pages that are committed with
 their guides. Set the cores with `JOBS=N` (every core when it is not given).
 
 | target | what it runs | guide |
 |---|---|---|
 | `make mc SAMPLES=300` | the gain_sigma and zero_shift rows with SAMPLES samples (300 when not given) at tt, ss and ff through `signoff sim --samples`, after a `signoff run signoff/channel.toml`, whose 40-sample figures it prints beside its own | `doc/mc.rst` |
 | `make consonants` | the consonant bench on all 20 consonants of the formant table at tt, ss and ff, at the tone's level and 6 dB below it, and on KA (initial) with five noise seeds, from `signoff/consonants.toml`, beside an integration of state equation (1) | `doc/consonants.rst` |
+| `make consonant-analysis` | state equation (1) of each corner's loop and its linear form under all 20 consonants at the tone's level, seed 1, each rectified as equation (4) does with the design's dead zone, without a simulator | `doc/consonants.rst` |
 | `make crossings` | the ac, op and tone benches at every crossing of 0 C, 27 C and 70 C with 1.08 V, 1.2 V and 1.32 V at tt, ss and ff, the passive corners against the transistors, the shift bench at two crossings, and the ac bench again with a bias proportional to absolute temperature, from `signoff/crossings.toml` | `doc/crossings.rst` |
 
-They read the records that the project's bench commands file, one JSON file
+All but `make consonant-analysis` read the records that the project's bench commands file, one JSON file
 for each run, under `build/mc/` (or the folder that `RUFMATCH_RECORDS` names,
 which the crossing and consonant studies set to folders of their own under
 `build/`).
@@ -173,9 +174,15 @@ The output rises with signal at every corner.
 
 The lowpass_ripple stretch row is out of reach with the 50 Hz cutoff that the
 sizing study chose, as it predicted (38 % to 61 %). The consonant_agreement
-stretch row is out of reach with the paper's loop at the tone's level, because
-the loop compresses the node 2 swing where the linear reference does not.
-`doc/consonants.rst` gives the analysis and the whole consonant set. Two rows of the project's own hold the
+stretch row is out of reach with the paper's loop at the tone's level. The
+loop compresses the node 2 swing of the consonants near its centre and passes
+more of those whose formants lie away from it than the linear reference does.
+The consonant study (`doc/consonants.rst`, `make consonants JOBS=6` on a clean
+clone of commit fc6b35b) puts deviation_pct of the whole set of 20 consonants
+at 39.1 % (tt), 82.9 % (ss) and 43.3 % (ff), and that of KA (initial) alone
+over five noise seeds at 33.1 % to 42.7 % (tt), 13.6 % to 38.6 % (ss) and
+42.6 % to 43.7 % (ff). State equation (1) alone, with no simulator, gives the
+same two groups (`make consonant-analysis`). Two rows of the project's own hold the
 quiescent current and the bias diode's current at all 27 crossings of tt, ss
 and ff with 0 C, 27 C and 70 C and 1.08 V, 1.2 V and 1.32 V (6.992 nA to
 7.009 nA, and 0.99972 nA to 1.00000 nA). Two more hold f0 and Q at 0 C and 70 C with
