@@ -111,7 +111,7 @@ check: all
 	signoff run signoff/buffer.toml; buffer=$$?; \
 	echo "time: signoff run buffer $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); \
-	$(PY) -m pytest -q tests/after_signoff; after=$$?; \
+	$(PY) -m pytest -q -rA tests/after_signoff; after=$$?; \
 	echo "time: pytest after sign-off $$(( $$(date +%s) - start )) s"; \
 	$(MAKE) --no-print-directory pending; \
 	test $$tests -eq 0 && test $$centroid -eq 0 && test $$gradient -eq 0 && test $$ring -eq 0 && \

@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 MISMATCH = re.compile(r"^(\s*\.lib\s+\S+\s+\w+)_mismatch(\s*)$", re.IGNORECASE)
@@ -91,16 +92,18 @@ def write_record(path, record):
 
 def cached(folder, name, compute, check):
     """The record filed under a key; the first run computes it under an exclusive lock, the others wait and read.
-    A missing file is computed, an unreadable one fails."""
+    A missing file is computed, an unreadable one fails. The run's log says how long it waited on the lock."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.json"
     with open(folder / f"{name}.lock", "a") as lock:
+        asked = time.monotonic()
         fcntl.flock(lock, fcntl.LOCK_EX)
+        waited = f"after waiting {time.monotonic() - asked:.1f} s on its lock"
         if path.exists():
-            note(f"  nominal {name[:12]} read from the cache")
+            note(f"  nominal {name[:12]} read from the cache {waited}")
             return read_record(path, name, check)
-        note(f"  nominal {name[:12]} not cached, computing it")
+        note(f"  nominal {name[:12]} not cached {waited}, computing it")
         record = {"key": name, **compute()}
         write_record(path, record)
         return read_record(path, name, check)

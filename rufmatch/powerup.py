@@ -4,6 +4,8 @@ import hashlib
 import math
 import re
 import subprocess
+import tomllib
+from decimal import ROUND_DOWN, Decimal
 from pathlib import Path
 
 from rufmatch import nominal
@@ -41,6 +43,17 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 # The ramp of a source. The solve deck drops it, because a transient after the solve would
 # restart the ramp from zero at its first step.
 RAMP_WAVE = re.compile(r"\s+pwl\s*\([^()]*\{ramp\}[^()]*\)", re.IGNORECASE)
+
+# Largest steps of the DC sweeps that carry a corner's nominal point to a crossing
+SWEEP_V = 0.02
+SWEEP_C = 3.0
+
+# The supply source of a bench, held at {vdd}
+SUPPLY = re.compile(r"^\s*(v\S*)\s.*\sdc\s+\{vdd\}", re.IGNORECASE)
+
+# Temperature and supply lines of a header as signoff writes them
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 class PowerUpError(RuntimeError):
@@ -86,7 +99,11 @@ def write_init(folder, lines=(NEWTON_ONLY,)):
 
 
 def run(deck, folder, name):
-    """Run one deck in batch mode and return its output; refuse errors and the fallback."""
+    """Run one deck in batch mode and return its output; refuse errors and the fallback. The deck ends its
+    control section by writing ngspice's resource use to NAME.rusage, which scripts/run_times.py reads."""
+    head, end, tail = deck.rpartition("\n.endc\n")
+    if end:
+        deck = f"{head}\nrusage all > {name}.rusage{end}{tail}"
     try:
         return spice.execute(deck, folder, name, timeout=1800)
     except SpiceError as error:
@@ -122,15 +139,25 @@ def last_point(text):
 
 
 def nodesets(point):
-    """.nodeset lines for every circuit node of a point."""
-    lines = []
+    """.nodeset lines for one node of each net of a point.
+
+    An extracted net is split into pieces NET__* joined by wire resistance, which carries at most nanoamperes
+    and so holds the pieces within microvolts of each other. One nodeset on the net itself, or on its first
+    piece where the net has no piece of its own name, gives Newton the same start. Each nodeset costs a pass
+    over every node of the circuit in each held iteration of ngspice (its load zeroes the nodeset's row), so a
+    nodeset on every piece of the extracted channel (1602 of 3742 nodes) made the solve 4 s of load where one
+    for each net (372) takes 0.5 s."""
+    chosen = {}
     for name, value in point.items():
         match = NODE.fullmatch(name)
         if match:
-            lines.append(f".nodeset v({match.group(1)})={value:.9g}")
-    if not lines:
+            node = match.group(1)
+            net = node.split("__")[0]
+            if net not in chosen or node == net:
+                chosen[net] = (node, value)
+    if not chosen:
         raise PowerUpError("the ramp run recorded no node voltage")
-    return lines
+    return [f".nodeset v({node})={value:.9g}" for node, value in chosen.values()]
 
 
 def cell_devices(text, cell):
@@ -217,6 +244,89 @@ def check_start(record):
     return None
 
 
+def sweep_line(name, start, stop, largest):
+    """A DC sweep from start to stop in equal steps no larger than largest. The step is written rounded toward
+    zero, because ngspice drops a last point that lies past the stop by more than rounding."""
+    steps = max(1, math.ceil(abs(stop - start) / largest - 1e-9))
+    step = Decimal(repr((stop - start) / steps)).quantize(Decimal("1e-9"), rounding=ROUND_DOWN)
+    return f"dc {name} {start:.10g} {stop:.10g} {step.normalize():f}"
+
+
+def sweep_end(text, stop, span):
+    """The nodes at the last point of a DC sweep's raw file, whose sweep value must lie at stop."""
+    values = last_point(text)
+    scale = next(iter(values))
+    if abs(values[scale] - stop) > 1e-6 * max(span, 1e-3):
+        raise PowerUpError(f"the sweep ended at {values[scale]:.9g}, not at {stop:.9g}")
+    return {name: value for name, value in values.items() if name != scale and NODE.fullmatch(name)}
+
+
+def follow(title, header_text, netlist, circuit, point, corner, folder):
+    """A solved point carried from a corner's nominal conditions to the header's own: from the corner's solved
+    point, a DC sweep of the supply at the corner's temperature, then one of the temperature at the header's
+    supply, each point solved by Newton from the one before. Returns the last point of the last sweep."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_init(folder)
+    supplies = [match.group(1) for match in map(SUPPLY.match, circuit) if match]
+    if len(supplies) != 1:
+        raise PowerUpError(f"a crossing's sweep needs one supply source held at {{vdd}}, the bench has {len(supplies)}")
+    temp, vdd = conditions(header_text)
+    legs = []
+    if abs(vdd - corner[1]) > 1e-12:
+        legs.append(("supply", at_conditions(header_text, corner[0], vdd), supplies[0], corner[1], vdd, SWEEP_V))
+    if abs(temp - corner[0]) > 1e-12:
+        legs.append(("temperature", header_text, "temp", corner[0], temp, SWEEP_C))
+    for name, text, source, start, stop, largest in legs:
+        header = folder / f"{name}.spice"
+        header.write_text(text)
+        run(solved_deck(title, [header.resolve(), Path(netlist).resolve()], circuit, point,
+                        ["set filetype=ascii", sweep_line(source, start, stop, largest), f"write {name}.raw"]),
+            folder, name)
+        raw = folder / f"{name}.raw"
+        if not raw.is_file():
+            raise PowerUpError(f"the {name} sweep wrote no raw file")
+        point = sweep_end(raw.read_text(), stop, abs(stop - start))
+    return point
+
+
+def corner_conditions(path, name):
+    """Temperature and supply of a named corner of a limits file."""
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PowerUpError(f"cannot read the corners of {path}: {error}") from None
+    found = [corner for corner in corners if isinstance(corner, dict) and corner.get("name") == name]
+    if len(found) != 1:
+        raise PowerUpError(f"{path} has {len(found)} corners named {name!r}")
+    values = found[0].get("temp"), found[0].get("vdd")
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise PowerUpError(f"corner {name!r} of {path} has no numeric temp and vdd: {values!r}")
+    return float(values[0]), float(values[1])
+
+
+def conditions(text):
+    """Temperature and supply of a header, from its one .temp line and its one .param vdd line."""
+    found = {}
+    for pattern, name in ((TEMP_LINE, "temp"), (VDD_LINE, "vdd")):
+        matches = pattern.findall(text)
+        if len(matches) != 1:
+            raise PowerUpError(f"a header needs one {'.temp' if name == 'temp' else '.param vdd='} line, "
+                               f"this one has {len(matches)}")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise PowerUpError(f"the {name} of a header is not a number: {matches[0]!r}") from None
+    return found["temp"], found["vdd"]
+
+
+def at_conditions(text, temp, vdd):
+    """A header moved to another temperature and supply."""
+    conditions(text)
+    text = TEMP_LINE.sub(f".temp {temp:g}", text)
+    return VDD_LINE.sub(f".param vdd={vdd:g}", text)
+
+
 @functools.lru_cache(maxsize=1)
 def simulator():
     """A fingerprint of the simulator and the kit's ngspice files (models, compiled devices, init file), so that
@@ -235,7 +345,10 @@ def simulator():
 
 
 def nominal_start(title, circuit, header_text, netlist, folder, cache):
-    """The solved point of the nominal circuit of a header's corner, from the cache or computed once."""
+    """The solved point of the nominal circuit of a header's corner, from the cache or computed once. The key
+    holds the header with its temperature and supply written one way, so that a crossing moved back to its
+    corner finds the corner's own nominal."""
+    header_text = at_conditions(header_text, *conditions(header_text))
     name = nominal.key(nominal.plain_header(header_text), nominal.plain_netlist(Path(netlist).read_text()),
                        "\n".join(circuit), Path(__file__).read_text(), simulator())
 
@@ -252,14 +365,18 @@ def nominal_start(title, circuit, header_text, netlist, folder, cache):
         raise PowerUpError(str(error)) from None
 
 
-def solve(bench, header, netlist, folder, cell, diode=None, cache=CACHE, small=()):
+def solve(bench, header, netlist, folder, cell, diode=None, cache=CACHE, small=(), corner=None):
     """Solve a bench by Newton from the nominal point of its corner, then run its analysis.
 
     The nominal point of a corner is powered up by a ramp and solved once, and kept in the cache with the ramp's
     end that Newton converged from. A nominal run starts from that ramp's end, which repeats the converged
     solve, and then from the solved point. A mismatch sample starts from the solved point, then from the ramp's
-    end, and where neither converges it is ramped and solved on its own. Without a cache every run ramps on its
-    own. The current of the diodes on each net of small is printed in pA as NET_diode_pa."""
+    end. A crossing, a header whose temperature or supply differs from corner (the corner's own (temp, vdd)),
+    starts from the solved nominal point of its corner carried to its own conditions by DC sweeps of the supply
+    and the temperature (follow). A sample or crossing that converges from none of these
+    is ramped and solved on its own. Without a cache every run ramps on its own. A mismatch sample runs the
+    control lines with the variable sample set. The current of the diodes on each net of small is printed in pA
+    as NET_diode_pa."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, circuit, control = split_deck(Path(bench).read_text())
@@ -271,16 +388,29 @@ def solve(bench, header, netlist, folder, cell, diode=None, cache=CACHE, small=(
         extra += diode_lines(text, cell, net, figure=f"{net}_diode_pa", scale=1e12)
     write_init(folder)
     sample = nominal.has_mismatch(header_text)
+    here = conditions(header_text)
+    crossing = corner is not None and any(abs(a - b) > 1e-9 * max(1.0, abs(b)) for a, b in zip(here, corner))
+    if sample:
+        control = ["set sample", *control]
 
     # order the starting points
     if cache is None:
         start = start_point(title, includes, circuit, folder / "start")
         points = [start["guess"]]
+    elif crossing:
+        note(f"powerup: a crossing at {here[0]:g} C and {here[1]:g} V starts from the nominal of its corner at "
+             f"{corner[0]:g} C and {corner[1]:g} V, swept to its own")
+        start = nominal_start(title, circuit, at_conditions(header_text, *corner), netlist, folder, cache)
+        try:
+            points = [follow(title, header_text, netlist, circuit, start["nodes"], corner, folder / "follow")]
+        except PowerUpError as error:
+            note(f"powerup: the sweep from the corner's nominal failed: {error}")
+            points = []
     else:
         start = nominal_start(title, circuit, header_text, netlist, folder, cache)
         points = [start["nodes"], start["guess"]] if sample else [start["guess"], start["nodes"]]
 
-    # solve from each in turn, and ramp a sample on its own where none converges
+    # solve from each in turn, and ramp a sample or crossing on its own where none converges
     output, failures = None, []
     for point in points:
         try:
@@ -290,9 +420,10 @@ def solve(bench, header, netlist, folder, cell, diode=None, cache=CACHE, small=(
             failures.append(str(error))
             note("powerup: no solution from this starting point")
     if output is None:
-        if cache is None or not sample:
+        if cache is None or not (sample or crossing):
             raise PowerUpError("no solution from the nominal starting points: " + "; ".join(failures))
-        note("powerup: the sample did not solve from the nominal points, so it is ramped on its own")
+        note(f"powerup: the {'sample' if sample else 'crossing'} did not solve from the nominal points, "
+             "so it is ramped on its own")
         start = start_point(title, includes, circuit, folder / "start")
         output = run(solved_deck(title, includes, circuit, start["guess"], [*control, *extra]), folder, "solve")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rufmatch import powerup, records
+from rufmatch import powerup, records, run_compare
 from rufmatch.powerup import PowerUpError
 from rufmatch import spice
 
@@ -366,3 +366,188 @@ def test_the_simulator_fingerprint_follows_the_kit_files(tmp_path, monkeypatch):
     powerup.simulator.cache_clear()
     print(f"  {first[:12]} then {second[:12]}")
     assert second != first
+
+
+def test_nodesets_keep_one_node_of_each_extracted_net():
+    print("writing nodesets from a point whose nets are split into pieces")
+    point = {"v(xdut.bp__label3xn5)": 0.49, "v(xdut.bp)": 0.5, "v(xdut.bp__label3xt0)": 0.51,
+             "v(xdut.t__label6xt1)": 0.2, "v(xdut.t__label6xt2)": 0.21, "v(out)": 0.3, "i(vdd)": 1e-9}
+    assert powerup.nodesets(point) == [".nodeset v(xdut.bp)=0.5", ".nodeset v(xdut.t__label6xt1)=0.2",
+                                       ".nodeset v(out)=0.3"]
+
+
+@pytest.mark.parametrize("text, expected", [(".temp 27\n.param vdd=1.2\n", (27.0, 1.2)),
+                                            ("* c\n.TEMP -40\n.param vdd = 1.08\n", (-40.0, 1.08))])
+def test_the_conditions_of_a_header_are_read(text, expected):
+    print(f"reading the temperature and supply of {text!r}")
+    assert powerup.conditions(text) == expected
+    moved = powerup.at_conditions(text, 70, 1.32)
+    print(f"  moved to 70 C and 1.32 V: {moved!r}")
+    assert powerup.conditions(moved) == (70.0, 1.32)
+
+
+@pytest.mark.parametrize("text", ["", ".param vdd=1.2\n", ".temp 27\n.temp 0\n.param vdd=1.2\n",
+                                  ".temp 27\n.param vdd=high\n", ".temp warm\n.param vdd=1.2\n"])
+def test_a_header_without_one_clear_temperature_and_supply_fails(text):
+    print(f"refusing the header {text!r}")
+    with pytest.raises(PowerUpError):
+        powerup.conditions(text)
+
+
+def test_the_corner_conditions_come_from_the_limits(tmp_path):
+    print("reading corner tt of the channel's limits, then damaged limits")
+    assert powerup.corner_conditions(ROOT / "signoff" / "channel.limits.toml", "tt") == (27.0, 1.2)
+    limits = tmp_path / "limits.toml"
+    for text in ('[[corner]]\nname = "tt"\ntemp = 27\n', '[[corner]]\nname = "tt"\ntemp = 27\nvdd = "1.2"\n',
+                 '[[corner]]\nname = "tt"\ntemp = 27\nvdd = 1.2\n[[corner]]\nname = "tt"\ntemp = 0\nvdd = 1.2\n',
+                 "[[corner]\n"):
+        limits.write_text(text)
+        with pytest.raises(PowerUpError):
+            powerup.corner_conditions(limits, "tt")
+    with pytest.raises(PowerUpError):
+        powerup.corner_conditions(ROOT / "signoff" / "channel.limits.toml", "nokit")
+    with pytest.raises(PowerUpError):
+        powerup.corner_conditions(tmp_path / "missing.toml", "tt")
+
+
+@pytest.mark.parametrize("start, stop, largest, expected", [
+    (1.2, 1.32, 0.02, "dc vdd 1.2 1.32 0.02"), (1.2, 1.08, 0.02, "dc vdd 1.2 1.08 -0.019999999"),
+    (27, 0, 3, "dc temp 27 0 -3"), (27, 70, 3, "dc temp 27 70 2.866666666"), (1.2, 1.21, 0.02, "dc vdd 1.2 1.21 0.01")])
+def test_a_sweep_takes_equal_steps_no_larger_than_its_largest(start, stop, largest, expected):
+    name = "temp" if largest == 3 else "vdd"
+    print(f"sweeping {name} from {start} to {stop} in steps of at most {largest}")
+    assert powerup.sweep_line(name, start, stop, largest) == expected
+
+
+SWEEP_RAW = """Title: * sweep
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(out)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t1.3
+\t0.41
+\t-7e-09
+
+ 1\t{last}
+\t0.42
+\t-7e-09
+
+"""
+
+
+def test_a_sweep_ends_at_its_stop_and_drops_its_own_scale():
+    print("reading the last point of a supply sweep that reaches 1.32 V, then of one that stops at 1.3 V")
+    assert powerup.sweep_end(SWEEP_RAW.format(last="1.319999994"), 1.32, 0.12) == {"v(out)": 0.42}
+    with pytest.raises(PowerUpError, match="ended at 1.3"):
+        powerup.sweep_end(SWEEP_RAW.format(last="1.3"), 1.32, 0.12)
+
+
+def crossing(tmp_path, cache, name="run"):
+    """The diode bench at 70 C and 1.32 V, a crossing of corner tt (27 C, 1.2 V)."""
+    figures = powerup.solve(CASES / "diode_bench.sp", header(tmp_path, temp=70, vdd=1.32), CASES / "diode_cell.spice",
+                            tmp_path / name, "biascell", diode="ibias", cache=cache, corner=(27.0, 1.2))
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in figures}
+
+
+def test_a_crossing_is_swept_from_its_corners_nominal(tmp_path):
+    print("solving the diode bench at 70 C and 1.32 V from the nominal of tt, then from its own ramp")
+    swept = crossing(tmp_path, tmp_path / "cache")
+    folder = tmp_path / "run"
+    decks = sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*.sp"))
+    print(f"  decks {decks}, figures {swept}")
+    assert decks == ["follow/supply.sp", "follow/temperature.sp", "nominal/ramp.sp", "nominal/start.sp", "solve.sp"]
+    assert ".temp 27\n" in (folder / "follow" / "supply.spice").read_text()
+    ends = [powerup.last_point((folder / "follow" / f"{leg}.raw").read_text()) for leg in ("supply", "temperature")]
+    print(f"  the supply sweep ends at {ends[0]['v(v-sweep)']:.9g} V and the temperature sweep at "
+          f"{ends[1]['temp-sweep']:.9g} C")
+    assert abs(ends[0]["v(v-sweep)"] - 1.32) < 1e-7 and abs(ends[1]["temp-sweep"] - 70) < 1e-6
+    assert "v-sweep" not in (folder / "follow" / "temperature.sp").read_text()
+    assert "dc vdd 1.2 1.32 0.02" in (folder / "follow" / "supply.sp").read_text()
+    assert "dc temp 27 70" in (folder / "follow" / "temperature.sp").read_text()
+    own = crossing(tmp_path, None, "own")
+    print(f"  own ramp {own}")
+    assert abs(swept["ibias_v"] - own["ibias_v"]) < 2 * (1e-6 + 1e-5 * abs(own["ibias_v"]))
+
+    # a second crossing of the corner reads the nominal from the cache
+    crossing(tmp_path, tmp_path / "cache", "again")
+    assert not list((tmp_path / "again").rglob("ramp.sp"))
+
+
+# A starting point far from rest: every node 1 kV below ground, from where the supply sweep does not converge
+FAR_V = -1e3
+
+
+def test_a_crossing_that_fails_from_a_far_point_is_ramped(tmp_path, monkeypatch):
+    print("solving a crossing whose nominal start is planted far from rest, every node at 0 V")
+    real = powerup.nominal_start
+
+    def far(*args):
+        start = real(*args)
+        return {field: {name: FAR_V for name in start[field]} for field in ("guess", "nodes")}
+
+    calls = []
+    real_run = powerup.run
+
+    def counted(deck, folder, name):
+        calls.append(name)
+        return real_run(deck, folder, name)
+
+    monkeypatch.setattr(powerup, "nominal_start", far)
+    monkeypatch.setattr(powerup, "run", counted)
+    values = crossing(tmp_path, tmp_path / "cache")
+    print(f"  runs {calls}, figures {values}")
+    # the nominal's ramp and solve, the supply sweep that fails from the planted point, then the crossing's own ramp
+    assert calls == ["ramp", "start", "supply", "ramp", "start", "solve"]
+    assert (tmp_path / "run" / "start" / "ramp.sp").is_file()
+    assert abs(values["bias_diode_na"] - 1.0) < 0.01
+
+
+def test_a_crossing_that_solves_neither_way_fails(tmp_path, monkeypatch):
+    print("failing every sweep and solve of a crossing, and its own ramp's")
+    real = powerup.run
+
+    def failing(deck, folder, name):
+        if name in ("supply", "temperature", "solve") or (name == "start" and Path(folder).name == "start"):
+            raise PowerUpError("no convergence, as planted by the test")
+        return real(deck, folder, name)
+
+    monkeypatch.setattr(powerup, "run", failing)
+    with pytest.raises(PowerUpError, match="no solution by Newton from the end of any ramp"):
+        crossing(tmp_path, tmp_path / "cache")
+
+
+def test_a_sample_runs_its_control_with_the_variable_sample(tmp_path):
+    print("solving a bench that echoes whether the variable sample is set, as nominal and as sample")
+    bench = tmp_path / "bench.sp"
+    bench.write_text((CASES / "diode_bench.sp").read_text().replace(
+        'echo "ibias_v = $&v(ibias)"', 'echo "ibias_v = $&v(ibias)"\nif $?sample\n  echo "sampled = 1"\nelse\n'
+        '  echo "sampled = 0"\nend'))
+    for head, expected in ((header(tmp_path), "sampled = 0"), (sample_header(tmp_path, 5), "sampled = 1")):
+        figures = powerup.solve(bench, head, CASES / "diode_cell.spice", tmp_path / head.stem, "biascell",
+                                cache=tmp_path / "cache")
+        print(f"  {head.name}: {figures}")
+        assert expected in figures
+
+
+def test_a_crossing_that_would_not_start_from_zero_is_told_apart_by_its_ramp(tmp_path):
+    print("solving a reference that starts at 1.2 V but not at 1.08 V, at 0 C and 1.08 V, swept and from zero")
+    head = tmp_path / "header.spice"
+    head.write_text("* tt\n.temp 0\n.param vdd=1.08\n")
+
+    def quiescent(corner, cache, name):
+        figures = powerup.solve(CASES / "startup_reference_bench.sp", head, CASES / "startup_reference.spice",
+                                tmp_path / name, "reference", cache=cache, corner=corner)
+        return run_compare.read_log_lines(figures)["iq_na"]
+
+    swept = quiescent((27.0, 1.2), tmp_path / "cache", "swept")
+    ramped = quiescent(None, None, "ramped")
+    print(f"  swept from the nominal {swept.value:.6g} nA, ramped from zero {ramped.value:.6g} nA")
+
+    # the sweep carries the running state down to 1.08 V, where the chip would stay off
+    assert swept.value > 100 * ramped.value
+    assert abs(swept.value - ramped.value) > run_compare.tolerance("iq_na", swept, ramped)

@@ -65,7 +65,16 @@ solves the operating point by plain Newton iteration (reltol 1e-5, abstol 0.1
 pA, vntol 1 uV). Where Newton does not converge from there, it ramps again for
 40 ms. This nominal point of each corner is kept under `build/cache/start/`,
 and every mismatch sample of the corner solves its own circuit by Newton from
-it, or from its own ramp where it does not converge. ngspice's fallback, which
+it, or from its own ramp where it does not converge. A crossing of temperature
+and supply starts from its corner's nominal point too: two DC sweeps carry that
+point to the crossing's supply (steps of at most 20 mV) and then to its
+temperature (at most 3 K), and Newton solves from the end, or from the
+crossing's own ramp where a sweep fails. Each solve sets one node of each
+extracted net (the net itself or its first piece), because ngspice's cost of a
+nodeset grows with the size of the whole circuit. The run's log says how long it
+waited on the lock of a nominal that another run was computing. A mismatch sample
+of the ac bench sweeps only the two frequencies of the nominal's sweep around
+1043.35 Hz, between which its gain row is read. ngspice's fallback, which
 takes the last point of a 10 us transient as the operating point when gmin and
 source stepping fail, is switched off in every run, and a run whose log shows
 it fails. `doc/design_review.rst` (P1) and `doc/plan_changes.rst` give the
