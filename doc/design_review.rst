@@ -550,3 +550,112 @@ points on the guard ring are covered as follows.
        5 cores, one sample of each corner computed the nominal and the other
        897 read it from the cache.
 
+
+Review of the hand-over views and the buffer
+--------------------------------------------
+
+Before the views and the buffer were planned, one reviewer read the
+requirements, the plan and the buffer's lock and worked the cases by
+arithmetic. Its serious rows belong to the views and the buffer and are added
+with them. Its first minor point is covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - sign-off time
+     - The channel's sign-off takes about 25 minutes on 2 cores against the
+       20 minutes of its line in the budget, and the consonant bench, the
+       views and the buffer would take CI to about 55 minutes.
+     - minor
+     - The channel's sign-off is cut back to its line (``doc/plan_changes.rst``,
+       "The channel's sign-off cut back to its line"). On a clean clone of
+       commit 3f5c9c0, ``signoff run signoff/channel.toml`` took 1857 s and
+       1498 s on 2 cores (taskset), and on a clean clone of commit 30b8dd4, inside
+       ``.ci/run``, it took 917 s with the consonant bench. Every figure of every
+       run agrees with the run before the cut within its tolerance
+       (``doc/generated/cut_comparison.rst``).
+
+Review of the cut of the channel's sign-off
+-------------------------------------------
+
+The cut (one nodeset per extracted net, each crossing swept by DC sweeps from
+its corner's solved nominal point, and the ac bench's mismatch samples at the
+two frequencies of the sweep around 1043.35 Hz) was reviewed by one reviewer
+who saw the specification, the plan and the changed code. The reviewer ran
+the changed and the old benches at every crossing on its own clone and built a
+small circuit of its own for the case it suspected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - R22-1
+     - Nothing in CI ramped a crossing from zero any more, so a channel that
+       would not start at a crossing could pass. A self-biased reference
+       whose start-up device sees 93 % of the supply starts at 27 C and
+       1.2 V but not at 0 C and 1.08 V. Swept from its nominal point it
+       reads 1687 nA there, and ramped from zero 1.12 nA.
+     - serious
+     - The suite after sign-off ramps the 12 crossings where a start is
+       hardest (1.08 V at 0 C and 70 C, at tt, ss and ff, on the op and
+       ac_ptat benches) from zero. At ten of them it requires every figure
+       that the sign-off run printed, within its tolerance
+       (``test_each_hard_crossing_starts_from_zero_as_swept``), and at ss,
+       0 C, 1.08 V it holds the whole solved point to the swept one
+       (``test_the_solved_point_is_the_old_paths``). The
+       reviewer's reference is ``tests/cases/startup_reference.spice``, and
+       ``test_a_crossing_that_would_not_start_from_zero_is_told_apart_by_its_ramp``
+       shows the sweep hiding it and the ramp finding it. The crossing study
+       (``make crossings``) still ramps every crossing from zero.
+   * - R22-2
+     - Every 70 C temperature sweep stopped at 67.13 C, because its step was
+       written rounded up and ngspice drops a last point past the stop.
+     - minor
+     - The step is written rounded toward zero, and a sweep whose last point
+       does not lie at its stop sends the crossing to its own ramp
+       (``test_a_sweep_takes_equal_steps_no_larger_than_its_largest``,
+       ``test_a_sweep_ends_at_its_stop_and_drops_its_own_scale``, and
+       ``test_a_crossing_is_swept_from_its_corners_nominal``, which reads
+       1.32 V and 70 C at the ends of the two sweeps).
+   * - R22-3
+     - The temperature sweep carried a nodeset on the supply sweep's own
+       scale vector, v(v-sweep), which ngspice ignores with a warning.
+     - minor
+     - The last point of a sweep drops the raw file's scale vector (the same
+       tests, which also require the temperature deck to hold no v-sweep).
+   * - R22-4
+     - At ss, 0 C and 1.08 V the op crossing's temperature sweep failed
+       between 15 C and 12 C in the reviewer's run, so the crossing paid for
+       both sweeps and then ramped for 10 ms and 40 ms (52.7 s of ngspice
+       time).
+     - minor (time)
+     - Not changed. The fallback reached the right point, and in two clean
+       clone runs after the cut (one before the review and the ``.ci/run`` of
+       commit 30b8dd4) every crossing solved from its sweeps and none fell
+       back. A retry with shorter steps would add a path that CI seldom runs.
+   * - R22-5
+     - The sample's two frequencies are written out in ``benches/ac.sp``, and
+       a later change of the nominal's sweep or of the target would leave the
+       samples reading a gain that the nominal does not interpolate.
+     - minor
+     - ``test_the_sample_sweeps_the_two_nominal_points_around_the_target``
+       reads both sweep lines and the target of the gain row from the deck,
+       and fails when one changes without the others.
+       ``test_a_sample_reads_the_gain_of_the_whole_sweep`` runs the deck both
+       ways on the schematic at tt and requires the same gain.
+
+The reviewer found the ac_ptat bench's bias source following the temperature
+sweep (1.14326 nA at 70 C, which is 343.15/300.15), the pieces of each
+extracted net within 0.26 uV of each other, the two-point gain of the samples
+equal to the whole sweep's at tt, ss and ff, and the same figures on the new
+and the old path at all 27 op crossings and all 12 ac_ptat crossings. It did
+not run a whole ``signoff run``, the faults, or the op and shift samples.

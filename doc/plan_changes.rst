@@ -82,8 +82,9 @@ solved point, then from the ramp's end, with the fallback still off, and a
 sample that converges from neither is ramped and solved on its own. A nominal
 run starts from the ramp's end first, which repeats the solve that converged,
 because Newton started at the solved point itself did not always converge
-(below). A nominal run and a crossing run have their own key, so each of them
-is ramped as before.
+(below). A nominal run has its own key and is ramped as before. A crossing
+run had its own key too and was ramped, until the cut of the channel's
+sign-off (below) started it from its corner's nominal point.
 
 In the first whole run, samples 27 of tt and ss did not solve by Newton from the
 end of their own 10 ms ramps. From the nominal point both solve, and sample 26
@@ -139,3 +140,223 @@ same gate. They join its matched group, which becomes a grid of 7 rows by 9
 units (63 units, no spare place): MPK's one unit takes the centre, MP1 and
 MP3 take a balanced triple each, and the others point-symmetric pairs. T1 and
 T5 are one matched group, and so are T7 with T8 and MR0 with MR1.
+
+The channel's sign-off cut back to its line
+-------------------------------------------
+
+The plan gives the channel's sign-off 20 minutes of CI on 2 cores, and the
+consonant bench 8 more. On a clean clone of commit 3f5c9c0 with an empty HOME,
+``signoff run signoff/channel.toml`` took 1857 s on 2 cores (taskset), 1724 s
+of it in the spec group and 132 s in the faults, and 1498 s in a second clean
+clone (spec 1375 s, faults 123 s). Other work ran on the machine's other cores
+during all of these runs. Every row, corner, crossing,
+sample count, fault and tolerance stays as it was. Three changes of the path
+to the operating point and of the samples' sweep took the run to 917 s (spec
+811 s, faults 106 s) on a clean clone of commit 30b8dd4 inside ``.ci/run`` on
+2 cores, with the consonant bench, against lines of 20 minutes without it and
+28 minutes with it.
+
+Where the time went
+~~~~~~~~~~~~~~~~~~~
+
+The table below gives, for each bench, the number of runs of each kind, their
+mean and longest length, and how a run splits, from the times at which
+signoff wrote each run's command line and log and each deck and its output.
+The "before first deck" column is the driver's start and any wait on the lock
+of a nominal that another run computes. The run before the cut wrote no
+resource use, so its solves are not split there. Rerun alone on an idle core
+with ngspice's ``rusage``, its decks split as follows:
+
+.. list-table:: Decks of the run before the cut, rerun alone on one core
+   :header-rows: 1
+
+   * - deck
+     - elapsed s
+     - parse s
+     - Newton s
+     - analysis s
+     - iterations
+   * - ac, tt, nominal ramp (10 ms transient)
+     - 5.09
+     - 0.99
+     - 0.01
+     - 4.39
+     - 664
+   * - ac, tt, nominal start (Newton from the ramp's end)
+     - 3.96
+     - 1.02
+     - 3.27
+     - 0
+     - 20
+   * - ac, tt sample 5 (Newton, then 225 frequencies)
+     - 5.06
+     - 0.97
+     - 3.13
+     - 1.26
+     - 23
+   * - op, tt, 0 C, 1.08 V, start (Newton from the ramp's end)
+     - 4.16
+     - 0.98
+     - 3.48
+     - 0
+     - 37
+   * - shift, tt sample 5, rest (Newton)
+     - 3.88
+     - 1.00
+     - 3.19
+     - 0
+     - 23
+   * - shift, tt, nominal tone (30 periods)
+     - 65.3
+     - 0.97
+     - 3.23
+     - 61.43
+     - 9479
+   * - consonant, tt (100 ms of KA (initial) through both channels)
+     - 159.0
+     - 2.11
+     - 4.75
+     - 152.82
+     - 30429
+
+Most of a Newton solve was the matrix load of its first iterations. ngspice
+holds every nodeset node in those iterations, and for each nodeset it walks
+every node of the circuit. The extracted channel has 3742 equations, and the
+solve set 1602 nodesets, one for each piece of each net. A load took about
+0.2 s there against about 2 ms without nodesets.
+
+``scripts/run_times.py`` wrote the tables below from copies of the three
+runs' spec folders. The second run before the cut shows how much the same
+work varies with the load on the machine's other cores.
+
+.. include:: generated/signoff_times.rst
+
+The changes
+~~~~~~~~~~~
+
+* One nodeset for each extracted net. The pieces of a net (NET__*) are joined
+  by wire resistance that carries nanoamperes, so they lie within a
+  microvolt of each other (at most 0.26 uV in the review). The solve now sets
+  the net itself, or its first piece where the net has no piece of its own
+  name (372 nodesets on the channel). The Newton part of an ac sample's solve
+  fell from 3.1 s to 0.6 s.
+* Crossings swept from their corner's nominal point. A crossing run no longer
+  ramps from zero. It takes its corner's solved nominal point (27 C, 1.2 V),
+  sweeps the supply to its own at 27 C in steps of at most 20 mV, then the
+  temperature to its own at that supply in steps of at most 3 K, and solves
+  by Newton from the end of the second sweep. A sweep that fails or does not
+  reach its stop sends the crossing to its own ramp from zero, as before. The
+  nominal runs of each corner still ramp from zero, so does every crossing of
+  the crossing study (``make crossings``), and the suite after sign-off ramps
+  the 12 crossings where a start is hardest from zero (review row R22-1).
+* Two frequencies for each ac sample. The gain_sigma row reads the gain at
+  1043.35 Hz, which meas interpolates between points 107 and 108 of the
+  nominal's 225. A mismatch sample sweeps those two (and a third as far
+  again, because a linear sweep of two points in ngspice stops after its
+  first), so its gain is the one the whole sweep gives. The samples no longer
+  print f0, Q and the -3 dB edges, which no row reads for them.
+
+A run that waits on the lock of a nominal that another run computes now
+says how long it waited in its log. signoff starts the first two shift samples
+of a corner together, and the second waits while the first runs the corner's
+nominal tone (30 periods, about 65 s). In the run after the cut sample 2
+waited 75.2 s at tt, 72.2 s at ss and 71.9 s at ff, one ac_ptat crossing (ff,
+0 C, 1.32 V) waited 2.8 s for its corner's nominal, and no other run waited
+more than 0.1 s. The shift runs also read the op bench's nominal rest point,
+and the consonant runs read the op and ac benches' nominals, all of which were
+cached before those runs started.
+
+The figures
+~~~~~~~~~~~
+
+Every figure of every run after the cut agrees with the same figure of the run
+before it within twice the solve tolerance of its kind and half the last
+printed digit of each. A voltage may move by 2 (1 uV + 1e-5 V), a current by
+2 (0.1 pA + 1e-5 I) for each device branch it sums, a percentage of the tone
+shift by the voltage tolerance of the rest output over the shift, a gain in dB
+by the decibels of a relative gain change of 2 (1e-5 + 0.1 pA / 0.2 nA), and
+every other figure by that relative change (0.1 pA is abstol, and 0.2 nA the
+smallest bias current that sets a small-signal figure, I_E0). ``scripts/compare_runs.py`` reads both runs' logs and wrote
+the page below. It prints every figure of the nominal runs of every bench and
+the row's figure of ten samples of each mismatch row at each corner.
+
+.. include:: generated/cut_comparison.rst
+
+The solved points themselves are compared in the suite after sign-off
+(``tests/after_signoff/test_solve_paths.py``) at the nominal of tt, ss and ff,
+at ss, 0 C, 1.08 V and ff, 70 C, 1.32 V on the op and ac_ptat benches, and on
+a tt sample. The old path there is the run's own ramp from zero with a
+nodeset on every piece. Every node must agree within twice its solve
+tolerance, 2 (1 uV + 1e-5 V), and the supply current within twice the sum of
+the tolerances of its branches, 2 (220 x 0.1 pA + 1e-5 I) for the 220 devices
+on the supply. The rectifier's turn-round node t is the one exception. At
+rest it carries only T8's leakage, its resistance to ground is 0.3 Tohm to
+13 Tohm (an ac run at 1 mHz in the same test), and abstol leaves its voltage
+free by abstol times that resistance. There the two paths put it up to
+0.46 mV apart (ac_ptat at ss, 0 C, 1.08 V, against 1.3 V of freedom), and two
+solves of the old path alone from different starts already differed by
+0.1 mV. No figure reads node t at rest.
+
+The supply current is the one printed figure that needed more than its plain
+tolerance. At ff, 70 C, 1.32 V it read 7.00926 nA in both runs before the cut
+and 7.00878 nA after it, 0.48 pA apart against 0.35 pA for a single branch.
+It sums a branch of each of the 220 devices on the supply, each converged
+within abstol, so its tolerance counts abstol once for each of them, 2 (220 x
+0.1 pA + 1e-5 I) or 44 pA. A second clean-clone run of commit 3f5c9c0 printed
+every figure exactly as the first did, so the column of the page that gives
+how far the two runs before the cut lie apart is zero throughout.
+
+CI steps
+~~~~~~~~
+
+The steps of ``.ci/run`` on 2 cores (taskset) with an empty HOME, before the
+cut from the ``.ci/run`` of a clean clone of commit 3f5c9c0 on an earlier
+machine of the same kind, and after it from the ``.ci/run`` of a clean clone of
+commit 30b8dd4. In that run two cases of the new comparison of solved points
+failed on the turn-round node t, whose tolerance then lacked its resistance
+term, and the suite after sign-off still ran the old path twice for each case.
+Both were mended before the next run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - before (3f5c9c0)
+     - after (30b8dd4)
+     - line
+   * - make
+     - 241 s
+     - 195 s
+     - 5 min
+   * - pytest
+     - 210 s
+     - 188 s
+     - 3 min
+   * - centroid, gradient, guard ring
+     - 2 s
+     - 2 s
+     - 1 min
+   * - signoff channel
+     - 1901 s
+     - 917 s
+     - 20 min (28 with the consonant bench)
+   * - signoff buffer
+     - 15 s
+     - 12 s
+     - 6 min
+   * - pytest after sign-off
+     - 175 s
+     - 419 s (over its line, see below)
+     - 5 min
+   * - total
+     - about 2550 s
+     - 1733 s
+     - 60 min
+
+The suite after sign-off grew past its line with the comparison of solved
+points and the start from zero at the hard crossings, which together take
+about 2.5 minutes on 2 cores. Its two ladder cases, which are listed misses
+because ngspice's own gmin and source stepping do not converge on the
+extracted channel, take another 2.8 minutes to fail. The whole run stays under
+half of its 60 minutes, and the channel's sign-off is about 5 minutes under
+its own line.

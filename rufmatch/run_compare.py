@@ -13,6 +13,12 @@ LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # Solve tolerances of every bench, and the smallest bias current that sets a small-signal figure (I_E0)
 RELTOL, VNTOL, ABSTOL_A, SMALLEST_A = 1e-5, 1e-6, 1e-13, 0.2e-9
 
+# MOS subcircuits of the kit
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# The supply current, which sums a branch of every device on the supply
+SUPPLY_FIGURE = "iq_na"
+
 # Figures that a kind of run stopped printing on purpose, because no row reads them there
 DROPPED = {("ac", "sample"): {"peak_ohm", "f0_hz", "low_hz", "high_hz", "q"}}
 
@@ -67,17 +73,29 @@ def read_spec(folder):
     return runs
 
 
-def tolerance(name, before, after, shift=None):
+def supply_devices(text, supply="vdd"):
+    """How many MOS devices of a netlist have a terminal on the supply net or one of its pieces."""
+    count = 0
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][:1].lower() == "x" and fields[5] in MOS_MODELS and any(
+                node == supply or node.startswith(supply + "__") for node in fields[1:5]):
+            count += 1
+    return count
+
+
+def tolerance(name, before, after, shift=None, branches=1):
     """How far two solutions of one circuit may set a figure apart: twice the solve tolerance of its kind, and
     half the last printed digit of each. A percentage of the tone shift (given as (rest, shift) in volts) moves
-    by the tolerance of the rest output over the shift."""
+    by the tolerance of the rest output over the shift. A current that sums the branches of several devices,
+    each converged within abstol, moves by abstol for each."""
     size = max(abs(before.value), abs(after.value))
     if name.endswith("_pct") and shift is not None:
         solve = 100 * 2 * (VNTOL + RELTOL * abs(shift[0])) / abs(shift[1])
     elif name.endswith("_v"):
         solve = 2 * (VNTOL + RELTOL * size)
     elif name.endswith("_na"):
-        solve = 2 * (ABSTOL_A * 1e9 + RELTOL * size)
+        solve = 2 * (branches * ABSTOL_A * 1e9 + RELTOL * size)
     elif name.endswith("_pa"):
         solve = 2 * (ABSTOL_A * 1e12 + RELTOL * size)
     elif name.endswith("_db"):
@@ -105,6 +123,7 @@ class Row:
     before: float
     after: float
     limit: float
+    spread: float = None
 
     @property
     def difference(self):
@@ -115,11 +134,14 @@ class Row:
         return abs(self.difference) <= self.limit
 
 
-def compare(before, after):
+def compare(before, after, again=None, branches=None):
     """Rows of every figure of every run in both, and the figures dropped on purpose; a run or figure that only
-    one of them holds fails."""
-    if set(before) != set(after):
-        only = sorted(set(before) ^ set(after))
+    one of them holds fails. Given a second run of the earlier kind (again), each figure may also move by as much
+    as the two earlier runs put it apart, which is how far the path before the cut reproduces its own figure
+    from one run to the next. branches gives, for each run that prints the supply current, how many devices
+    that current sums; a run without it fails."""
+    if set(before) != set(after) or (again is not None and set(again) != set(before)):
+        only = sorted((set(before) ^ set(after)) | (set(before) ^ set(again or before)))
         raise CompareError(f"runs held by only one side: {only[:5]}{' ...' if len(only) > 5 else ''}")
     rows, dropped = [], []
     for key in sorted(before):
@@ -130,7 +152,19 @@ def compare(before, after):
         for name in sorted(names):
             if name in before[key] and name in after[key]:
                 old, new = before[key][name], after[key][name]
-                rows.append(Row(bench, run, name, old.value, new.value, tolerance(name, old, new, shift)))
+                count = 1
+                if name == SUPPLY_FIGURE:
+                    if not branches or not branches.get(key):
+                        raise CompareError(f"{bench} {run} prints the supply current, and its devices are not counted")
+                    count = branches[key]
+                limit = tolerance(name, old, new, shift, count)
+                spread = None
+                if again is not None:
+                    if name not in again[key]:
+                        raise CompareError(f"{bench} {run} prints {name} only in the first earlier run")
+                    spread = abs(again[key][name].value - old.value)
+                    limit += spread
+                rows.append(Row(bench, run, name, old.value, new.value, limit, spread))
             elif name in allowed and name not in after[key]:
                 dropped.append((bench, run, name))
             else:

@@ -16,21 +16,28 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def cells(row):
+    spread = [] if row.spread is None else [f"{row.spread:.3g}"]
     return [row.bench, row.run, row.name, f"{row.before:.10g}", f"{row.after:.10g}", f"{row.difference:.3g}",
-            f"{row.limit:.3g}", "yes" if row.agrees else "NO"]
+            *spread, f"{row.limit:.3g}", "yes" if row.agrees else "NO"]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("before", help="spec folder of the earlier run")
     parser.add_argument("after", help="spec folder of the later run")
+    parser.add_argument("--again", help="spec folder of a second run of the earlier kind, whose distance from the "
+                                        "first widens each figure's tolerance")
     parser.add_argument("--title", default="the earlier run and the later run")
     parser.add_argument("--out", help="write the page here, else print it")
     args = parser.parse_args()
 
     # compare every figure of every run
     try:
-        rows, dropped = run_compare.compare(run_compare.read_spec(args.before), run_compare.read_spec(args.after))
+        again = run_compare.read_spec(args.again) if args.again else None
+        later = run_compare.read_spec(args.after)
+        branches = {key: run_compare.supply_devices((Path(args.after) / key[0] / key[1] / "cells.spice").read_text())
+                    for key, figures in later.items() if run_compare.SUPPLY_FIGURE in figures}
+        rows, dropped = run_compare.compare(run_compare.read_spec(args.before), later, again, branches)
         worst = run_compare.worst(rows)
     except (run_compare.CompareError, OSError) as error:
         sys.exit(f"compare_runs: {error}")
@@ -40,7 +47,8 @@ def main():
           f"{worst.difference:.3g} against {worst.limit:.3g}", file=sys.stderr)
 
     # print the nominal runs whole and the first samples of each mismatch row
-    header = ["bench", "run", "figure", "before", "after", "after - before", "tolerance", "agrees"]
+    header = ["bench", "run", "figure", "before", "after", "after - before",
+              *(["earlier runs apart"] if args.again else []), "tolerance", "agrees"]
     nominal = [cells(row) for row in rows if kind_of(row.run) == "nominal"]
     chosen = {f"{corner}_sample_{k}" for corner in CORNERS for k in range(1, SAMPLES + 1)}
     samples = [cells(row) for row in rows if row.run in chosen and ROWS.get(row.bench) == row.name]

@@ -46,13 +46,32 @@ def test_the_tolerances_by_a_hand_count():
         pytest.approx(0.019134, rel=1e-4)
 
 
+# A netlist of three devices, two of them on pieces of the supply
+NETLIST = """* extracted
+.subckt channel vdd vss
+X1 a b vdd__label0xt0 vdd sg13_hv_pmos w=2u l=10u
+X2 c d e vss sg13_hv_nmos w=1u l=10u
+X3 f g vdd
++ vdd sg13_hv_pmos w=2u l=10u
+.ends channel
+"""
+
+
 def logs(tmp_path, side, runs):
-    """A spec folder of command logs, one for each (bench, run) with its printed lines."""
+    """A spec folder of command logs, one for each (bench, run) with its printed lines, beside the netlist."""
     folder = tmp_path / side
     for (bench, run), lines in runs.items():
         (folder / bench / run).mkdir(parents=True)
         (folder / bench / run / "command.log").write_text("powerup: a bench\n" + "".join(f"{l}\n" for l in lines))
+        (folder / bench / run / "cells.spice").write_text(NETLIST)
     return folder
+
+
+def test_the_supply_current_sums_the_devices_on_the_supply():
+    print("counting the devices on the supply of a three-device netlist, and the tolerance over 220 devices")
+    assert run_compare.supply_devices(NETLIST) == 2
+    # 7.009 nA over 220 devices: 2 (220 x 0.1 pA + 1e-5 x 7.009 nA) = 44.14 pA
+    assert run_compare.tolerance("iq_na", figure(7.009), figure(7.009), branches=220) == pytest.approx(0.04414, rel=1e-3)
 
 
 @pytest.mark.parametrize("moved, agrees", [(0.99, True), (1.01, False)])
@@ -93,6 +112,8 @@ def test_runs_that_differ_or_repeat_a_figure_fail(tmp_path):
     after = logs(tmp_path, "after", {("op", "tt"): ["iq_na = 7"]})
     with pytest.raises(CompareError, match="only one side"):
         run_compare.compare(run_compare.read_spec(before), run_compare.read_spec(after))
+    with pytest.raises(CompareError, match="not counted"):
+        run_compare.compare(run_compare.read_spec(before), run_compare.read_spec(before))
     twice = logs(tmp_path, "twice", {("op", "tt"): ["iq_na = 7", "iq_na = 7.1"]})
     with pytest.raises(CompareError, match="twice"):
         run_compare.read_spec(twice)
@@ -112,3 +133,27 @@ def test_the_script_fails_on_a_figure_outside_its_tolerance(tmp_path):
     far = logs(tmp_path, "far", {("op", "tt"): ["iq_na = 7.1"], ("ac", "tt_sample_1"): ["gain_db = 162.238"]})
     result = subprocess.run([*script, str(before), str(far)], capture_output=True, text=True)
     assert result.returncode == 1 and "1 outside" in result.stderr and "Figures outside" in result.stdout
+
+
+def test_a_second_earlier_run_widens_each_tolerance_by_its_own_distance(tmp_path):
+    print("comparing iq_na moved by 0.5 pA, alone and beside a second earlier run 0.4 pA and 0.1 pA from the first")
+    before = logs(tmp_path, "before", {("op", "ff"): ["iq_na = 7.009260"]})
+    after = logs(tmp_path, "after", {("op", "ff"): ["iq_na = 7.008760"]})
+    one = {("op", "ff"): 1}
+    alone, _ = run_compare.compare(run_compare.read_spec(before), run_compare.read_spec(after), branches=one)
+    assert not alone[0].agrees
+    near = logs(tmp_path, "near", {("op", "ff"): ["iq_na = 7.009160"]})
+    far = logs(tmp_path, "far", {("op", "ff"): ["iq_na = 7.008860"]})
+    rows, _ = run_compare.compare(run_compare.read_spec(before), run_compare.read_spec(after),
+                                  run_compare.read_spec(far), one)
+    print(f"  tolerance alone {alone[0].limit:.3g} nA, beside the far run {rows[0].limit:.3g} nA")
+    assert rows[0].agrees and rows[0].spread == pytest.approx(4e-4)
+    rows, _ = run_compare.compare(run_compare.read_spec(before), run_compare.read_spec(after),
+                                  run_compare.read_spec(near), one)
+    assert not rows[0].agrees
+    rows, _ = run_compare.compare(run_compare.read_spec(before), run_compare.read_spec(after), branches={("op", "ff"): 3})
+    assert rows[0].agrees
+    short = logs(tmp_path, "short", {("op", "tt"): ["iq_na = 7.0"]})
+    with pytest.raises(CompareError):
+        run_compare.compare(run_compare.read_spec(before), run_compare.read_spec(after), run_compare.read_spec(short),
+                            one)

@@ -1,4 +1,5 @@
 """The solved point of the extracted channel by the path of the sign-off benches and by the path before the cut"""
+import re
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,10 @@ CORNER = (27.0, 1.2)
 # the circuit's may lie two apart.
 RELTOL, VNTOL, ABSTOL = 1e-5, 1e-6, 1e-13
 
+# The rectifier's turn-round node, which carries only T8's leakage at rest, so that abstol leaves its voltage free
+# by abstol times its resistance to ground (about 0.8 Tohm at tt, so tens of millivolts)
+FREE_NET = "xdut.t"
+
 # Runs of the sign-off whose header and extracted netlist each case takes: the nominal of each corner, the two
 # extreme crossings, the same crossings of the bias proportional to temperature, and a mismatch sample
 CASES = [("op", "tt"), ("op", "ss"), ("op", "ff"), ("op", "ss_temp_0_vdd_1.08"), ("op", "ff_temp_70_vdd_1.32"),
@@ -23,9 +28,10 @@ CASES = [("op", "tt"), ("op", "ss"), ("op", "ff"), ("op", "ss_temp_0_vdd_1.08"),
 HEADER_OF = {("op", "tt_sample_1"): "ac"}
 
 # Crossings where a start from zero is hardest, at the low supply and both ends of the temperature range. Each is
-# ramped from zero here and must reach the figures that the sign-off run printed from its swept start.
+# ramped from zero here and must reach the figures that the sign-off run printed from its swept start. The cases
+# above already ramp ss, 0 C, 1.08 V from zero and hold its point to the swept one.
 STARTS = [(bench, f"{corner}_temp_{temp}_vdd_1.08") for bench in ("op", "ac_ptat") for corner in ("tt", "ss", "ff")
-          for temp in (0, 70)]
+          for temp in (0, 70) if (bench, f"{corner}_temp_{temp}_vdd_1.08") not in CASES]
 
 
 def old_nodesets(point):
@@ -44,67 +50,80 @@ def files(bench, run):
 
 
 def writing(bench, folder):
-    """A copy of a bench deck that also writes its solved point."""
+    """A copy of a bench deck that writes its solved point, then prints the resistance from the leakage net to
+    ground there (z_ohm), from an ac run at 1 mHz with a unit current into the net and every other ac source off.
+    The probe's source carries no dc current, so it leaves the operating point as it is."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    circuit, control = text[:text.index(".control")], text[text.index(".control"):]
     if bench == "ac_ptat":
         # the operating point of the ac bench, without its sweep
-        text = text[:text.index(".control")] + ".control\nop\necho \"solved = 1\"\n.endc\n.end\n"
+        control = ".control\nop\necho \"solved = 1\"\n.endc\n.end\n"
+    circuit = re.sub(r"[ \t]ac[ \t]+\S+", "", circuit) + f"iprobe 0 {FREE_NET} dc 0 ac 1\n"
+    probe = ("set filetype=ascii\nwrite solved.raw\nac lin 3 0.001 0.003\n"
+             f"let z = abs(v({FREE_NET}))\nlet z0 = z[0]\necho \"z_ohm = $&z0\"\n.endc")
     path = folder / f"{bench}.sp"
-    path.write_text(text.replace("\n.endc", "\nset filetype=ascii\nwrite solved.raw\n.endc", 1))
+    path.write_text(circuit + control.replace("\n.endc", "\n" + probe, 1))
     return path
 
 
 def new_path(bench, run, folder, cache=None):
-    """The solved point by the path of the sign-off benches, from the given cache or one of its own."""
+    """The solved point by the path of the sign-off benches, from the given cache or one of its own, and the
+    resistance of the leakage net there."""
     header, netlist = files(bench, run)
     folder.mkdir(parents=True)
-    powerup.solve(writing(bench, folder), header, netlist, folder / "run", "channel", cache=cache or folder / "cache",
-                  corner=CORNER)
-    return powerup.last_point((folder / "run" / "solved.raw").read_text())
+    figures = powerup.solve(writing(bench, folder), header, netlist, folder / "run", "channel",
+                            cache=cache or folder / "cache", corner=CORNER)
+    free = run_compare.read_log_lines(figures)["z_ohm"].value
+    return powerup.last_point((folder / "run" / "solved.raw").read_text()), free
 
 
 def old_path(bench, run, folder):
-    """The solved point by the path before the cut, its own 10 ms ramp (40 ms where Newton does not converge from
-    the first) and then Newton, and the same circuit solved again from that point; the caller swaps in the old
-    nodesets."""
+    """The solved point by the path before the cut: the run's own 10 ms ramp (40 ms where Newton does not converge
+    from the first), then Newton; the caller swaps in the old nodesets."""
     header, netlist = files(bench, run)
     folder.mkdir(parents=True)
     title, circuit, _ = powerup.split_deck(writing(bench, folder).read_text())
-    includes = [header.resolve(), netlist.resolve()]
-    start = powerup.start_point(title, includes, circuit, folder)
-    first = powerup.last_point((folder / "solved.raw").read_text())
-    again = folder / "again"
-    again.mkdir()
-    powerup.write_init(again)
-    powerup.run(powerup.solved_deck(title, includes, circuit, start["nodes"], ["set filetype=ascii", "op",
-                                                                              "write solved.raw"]), again, "again")
-    return first, powerup.last_point((again / "solved.raw").read_text())
+    powerup.start_point(title, [header.resolve(), netlist.resolve()], circuit, folder)
+    return powerup.last_point((folder / "solved.raw").read_text())
 
 
-def differences(new, old, spread):
-    """The worst node and supply current differences, each over its tolerance. Two solutions that each lie within
-    one band of the circuit's may lie two bands apart, and a band is the solve tolerance together with the
-    distance between the old path's two solutions of the same circuit. That distance shows how far the
-    tolerances leave a node free where the devices around it carry no more than abstol (the rectifier's
-    turn-round node t at rest, fed by T8's leakage alone, where the two differ by up to 0.1 mV at ss and 0 C),
-    and how far the supply current, a sum of many branches each converged to its own tolerance, moves with the
-    starting point."""
+def supply_devices(bench, run):
+    """How many MOS devices of the extracted channel have a terminal on the supply net."""
+    _, netlist = files(bench, run)
+    count = 0
+    for line in re.sub(r"\n\+", " ", netlist.read_text()).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5] in powerup.MOS_MODELS and any(
+                node == "vdd" or node.startswith("vdd__") for node in fields[1:5]):
+            count += 1
+    if not count:
+        pytest.fail(f"no MOS device on the supply in the netlist of {bench} at {run}")
+    return count
+
+
+def differences(new, old, free, devices):
+    """The worst node and supply current differences, each over twice its solve tolerance. A node's tolerance is
+    vntol and reltol, and on the net that carries only leakage at rest it adds abstol times the net's resistance
+    to ground (free, in ohms), because there abstol bounds the current and leaves the voltage free. The supply
+    current sums one branch of each of the given devices on the supply, each converged within abstol."""
     nodes = []
     for name in old:
-        if powerup.NODE.fullmatch(name):
-            if name not in new or name not in spread:
-                pytest.fail(f"the solved points do not all hold {name}")
-            limit = 2 * (VNTOL + RELTOL * max(abs(new[name]), abs(old[name])) + abs(spread[name] - old[name]))
+        match = powerup.NODE.fullmatch(name)
+        if match:
+            if name not in new:
+                pytest.fail(f"the solved points do not both hold {name}")
+            loose = ABSTOL * free if match.group(1).split("__")[0] == FREE_NET else 0.0
+            limit = 2 * (VNTOL + RELTOL * max(abs(new[name]), abs(old[name])) + loose)
             nodes.append((abs(new[name] - old[name]) / limit, name))
     if len(nodes) < 10:
         pytest.fail("the solved points hold fewer than ten nodes")
-    limit = 2 * (ABSTOL + RELTOL * abs(old["i(vdd)"]) + abs(spread["i(vdd)"] - old["i(vdd)"]))
+    limit = 2 * (devices * ABSTOL + RELTOL * abs(old["i(vdd)"]))
     return max(nodes), abs(new["i(vdd)"] - old["i(vdd)"]) / limit
 
 
 @pytest.fixture(scope="module")
 def old_points(tmp_path_factory):
-    """The old path's two solutions of every case, run in parallel."""
+    """The old path's solution of every case, run in parallel."""
     base = tmp_path_factory.mktemp("old")
     patch = pytest.MonkeyPatch()
 
@@ -123,7 +142,7 @@ def old_points(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def new_points(tmp_path_factory):
-    """The sign-off path's solution of every case, run in parallel."""
+    """The sign-off path's solution of every case and the resistance of the leakage net there, run in parallel."""
     base = tmp_path_factory.mktemp("new")
 
     # the cases of one corner share its nominal, as the runs of a sign-off do
@@ -137,18 +156,21 @@ def new_points(tmp_path_factory):
 @pytest.mark.parametrize("case", CASES, ids=[f"{bench}-{run}" for bench, run in CASES])
 def test_the_solved_point_is_the_old_paths(case, old_points, new_points):
     print(f"comparing {case[0]} at {case[1]} by the sign-off path with the path before the cut")
-    new = new_points[case]
-    old, spread = old_points[case]
-    (node, name), current = differences(new, old, spread)
-    print(f"  worst node {name} at {node:.3f} of its tolerance ({new[name]:.7f} V against {old[name]:.7f} V, "
-          f"old path again {spread[name]:.7f} V), supply current at {current:.3f} of its tolerance; "
-          f"iq {-new['i(vdd)'] * 1e9:.6f} nA against {-old['i(vdd)'] * 1e9:.6f} nA, old path again "
-          f"{-spread['i(vdd)'] * 1e9:.6f} nA")
+    new, free = new_points[case]
+    old = old_points[case]
+    devices = supply_devices(*case)
+    (node, name), current = differences(new, old, free, devices)
+    net = [n for n in old if powerup.NODE.fullmatch(n) and n.startswith(f"v({FREE_NET}")]
+    moved = max(abs(new[n] - old[n]) for n in net)
+    print(f"  worst node {name} at {node:.3f} of its tolerance ({new[name]:.7f} V against {old[name]:.7f} V); "
+          f"net {FREE_NET} moved {moved * 1e6:.1f} uV at {free:.3g} ohm to ground; supply current at "
+          f"{current:.3f} of its tolerance over {devices} devices (iq {-new['i(vdd)'] * 1e9:.6f} nA against "
+          f"{-old['i(vdd)'] * 1e9:.6f} nA)")
     assert node <= 1 and current <= 1
 
 
 def test_a_crossing_far_from_its_start_is_ramped_and_solves(old_points, tmp_path, monkeypatch):
-    case = ("op", "ss_temp_0_vdd_1.08")
+    case = ("op", "ff_temp_70_vdd_1.32")
     print(f"solving op at {case[1]} from a nominal start planted at 0 V on every node")
     calls = []
     real = powerup.run
@@ -163,11 +185,10 @@ def test_a_crossing_far_from_its_start_is_ramped_and_solves(old_points, tmp_path
 
     monkeypatch.setattr(powerup, "run", counted)
     monkeypatch.setattr(powerup, "nominal_start", far)
-    new = new_path(*case, tmp_path / "new")
+    new, free = new_path(*case, tmp_path / "new")
     print(f"  runs {calls}")
     assert calls[0] == "follow/supply" and "start/ramp" in calls and calls[-1] == "run/solve"
-    old, spread = old_points[case]
-    (node, name), current = differences(new, old, spread)
+    (node, name), current = differences(new, old_points[case], free, supply_devices(*case))
     print(f"  worst node {name} at {node:.3f} of its tolerance, supply current at {current:.3f}")
     assert node <= 1 and current <= 1
 

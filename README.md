@@ -80,6 +80,14 @@ source stepping fail, is switched off in every run, and a run whose log shows
 it fails. `doc/design_review.rst` (P1) and `doc/plan_changes.rst` give the
 cases and the runs.
 
+Two scripts read a sign-off run's folders. `scripts/run_times.py --run TITLE
+build/signoff/channel/spec` tables where the time of each bench goes (runs,
+ramp, parse, Newton, analysis and waits on a lock, from the files of each run
+and ngspice's `rusage`, which every power-up deck writes beside it), and
+`scripts/compare_runs.py BEFORE AFTER` holds every figure of every run of two
+runs against each other within the solve tolerance of its kind and fails on
+one outside it. Copy a run's folder first, because the next run empties it.
+
 The shift and tone benches are one command, `benches/shift.py`. For each
 sample the shift bench solves the rest output of the channel with the sample's
 mismatch, and prints zero_shift_pct against the nominal rest output and the
