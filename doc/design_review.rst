@@ -575,8 +575,8 @@ with them. Its first minor point is covered now.
      - The channel's sign-off is cut back to its line (``doc/plan_changes.rst``,
        "The channel's sign-off cut back to its line"). On a clean clone of
        commit 3f5c9c0, ``signoff run signoff/channel.toml`` took 1857 s and
-       1498 s on 2 cores (taskset), and on a clean clone of commit 30b8dd4, inside
-       ``.ci/run``, it took 917 s with the consonant bench. Every figure of every
+       1498 s on 2 cores (taskset), and on a clean clone of commit e96c312, inside
+       ``.ci/run``, it took 859 s with the consonant bench. Every figure of every
        run agrees with the run before the cut within its tolerance
        (``doc/generated/cut_comparison.rst``).
 
@@ -638,10 +638,10 @@ small circuit of its own for the case it suspected.
        both sweeps and then ramped for 10 ms and 40 ms (52.7 s of ngspice
        time).
      - minor (time)
-     - Not changed. The fallback reached the right point, and in two clean
+     - Not changed. The fallback reached the right point, and in three clean
        clone runs after the cut (one before the review and the ``.ci/run`` of
-       commit 30b8dd4) every crossing solved from its sweeps and none fell
-       back. A retry with shorter steps would add a path that CI seldom runs.
+       commits 30b8dd4 and e96c312) every crossing solved from its sweeps and
+       none fell back. A retry with shorter steps would add a path that CI seldom runs.
    * - R22-5
      - The sample's two frequencies are written out in ``benches/ac.sp``, and
        a later change of the nominal's sweep or of the target would leave the

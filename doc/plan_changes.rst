@@ -151,10 +151,10 @@ of it in the spec group and 132 s in the faults, and 1498 s in a second clean
 clone (spec 1375 s, faults 123 s). Other work ran on the machine's other cores
 during all of these runs. Every row, corner, crossing,
 sample count, fault and tolerance stays as it was. Three changes of the path
-to the operating point and of the samples' sweep took the run to 917 s (spec
-811 s, faults 106 s) on a clean clone of commit 30b8dd4 inside ``.ci/run`` on
+to the operating point and of the samples' sweep took the run to 859 s (spec
+755 s, faults 103 s) on a clean clone of commit e96c312 inside ``.ci/run`` on
 2 cores, with the consonant bench, against lines of 20 minutes without it and
-28 minutes with it.
+28 minutes with it (917 s in the ``.ci/run`` of commit 30b8dd4).
 
 Where the time went
 ~~~~~~~~~~~~~~~~~~~
@@ -259,10 +259,11 @@ The changes
 A run that waits on the lock of a nominal that another run computes now
 says how long it waited in its log. signoff starts the first two shift samples
 of a corner together, and the second waits while the first runs the corner's
-nominal tone (30 periods, about 65 s). In the run after the cut sample 2
-waited 75.2 s at tt, 72.2 s at ss and 71.9 s at ff, one ac_ptat crossing (ff,
-0 C, 1.32 V) waited 2.8 s for its corner's nominal, and no other run waited
-more than 0.1 s. The shift runs also read the op bench's nominal rest point,
+nominal tone (30 periods, about 65 s). In the run of commit e96c312 sample 2
+waited 70.3 s at tt, 67.8 s at ss and 67.4 s at ff, one ac_ptat crossing (ff,
+0 C, 1.32 V) waited 1.1 s for its corner's nominal, and no other run waited
+more than 0.1 s (75.2 s, 72.2 s, 71.9 s and 2.8 s in the run of commit
+30b8dd4). The shift runs also read the op bench's nominal rest point,
 and the consonant runs read the op and ac benches' nominals, all of which were
 cached before those runs started.
 
@@ -312,25 +313,22 @@ CI steps
 The steps of ``.ci/run`` on 2 cores (taskset) with an empty HOME, before the
 cut from the ``.ci/run`` of a clean clone of commit 3f5c9c0 on an earlier
 machine of the same kind, and after it from the ``.ci/run`` of a clean clone of
-commit 30b8dd4. In that run two cases of the new comparison of solved points
-failed on the turn-round node t, whose tolerance then lacked its resistance
-term, and the suite after sign-off still ran the old path twice for each case.
-Both were mended before the next run.
+commit e96c312, which passed.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - before (3f5c9c0)
-     - after (30b8dd4)
+     - after (e96c312)
      - line
    * - make
      - 241 s
-     - 195 s
+     - 189 s
      - 5 min
    * - pytest
      - 210 s
-     - 188 s
+     - 161 s
      - 3 min
    * - centroid, gradient, guard ring
      - 2 s
@@ -338,19 +336,19 @@ Both were mended before the next run.
      - 1 min
    * - signoff channel
      - 1901 s
-     - 917 s
+     - 859 s
      - 20 min (28 with the consonant bench)
    * - signoff buffer
      - 15 s
-     - 12 s
+     - 13 s
      - 6 min
    * - pytest after sign-off
      - 175 s
-     - 419 s (over its line, see below)
+     - 363 s (over its line, see below)
      - 5 min
    * - total
      - about 2550 s
-     - 1733 s
+     - 1587 s
      - 60 min
 
 The suite after sign-off grew past its line with the comparison of solved
@@ -358,5 +356,5 @@ points and the start from zero at the hard crossings, which together take
 about 2.5 minutes on 2 cores. Its two ladder cases, which are listed misses
 because ngspice's own gmin and source stepping do not converge on the
 extracted channel, take another 2.8 minutes to fail. The whole run stays under
-half of its 60 minutes, and the channel's sign-off is about 5 minutes under
+half of its 60 minutes, and the channel's sign-off is about 5.7 minutes under
 its own line.

@@ -29,8 +29,8 @@ def test_a_garbled_number_fails(text):
         run_compare.parse(text)
 
 
-def test_the_tolerances_by_a_hand_count():
-    print("tolerances of a rest voltage, a current, a gain and a zero shift, counted by hand")
+def test_the_tolerances_against_worked_arithmetic():
+    print("tolerances of a rest voltage, a current, a gain and a zero shift, against the arithmetic beside each")
     # 0.386 V: 2 (1 uV + 1e-5 x 0.386 V) = 9.72 uV
     assert run_compare.tolerance("out_v", figure(0.386), figure(0.386)) == pytest.approx(9.72e-6, rel=1e-4)
     # 6.997 nA: 2 (0.1 pA + 1e-5 x 6.997 nA) = 0.33994 pA

@@ -46,7 +46,7 @@ def run_folder(folder, rusage=RUSAGE, log="  nominal abc read from the cache aft
     return folder
 
 
-def test_a_run_splits_as_a_hand_count_of_its_files(tmp_path):
+def test_a_run_splits_as_the_arithmetic_of_its_file_times(tmp_path):
     print("splitting a sample run of 8 s: ramp 3 s, solve 3 s with 1 s loading, 1 s Newton and 0.5 s ac")
     run = run_times.read_run("ac", run_folder(tmp_path / "tt_sample_4"))
     assert run.kind == "sample" and run.seconds == pytest.approx(8)
