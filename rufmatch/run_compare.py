@@ -5,16 +5,12 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from rufmatch.powerup import MOS_MODELS
 from rufmatch.run_times import kind_of
-
-# A figure line as the benches print it
-LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+from rufmatch.spice import FIGURE
 
 # Solve tolerances of every bench, and the smallest bias current that sets a small-signal figure (I_E0)
 RELTOL, VNTOL, ABSTOL_A, SMALLEST_A = 1e-5, 1e-6, 1e-13, 0.2e-9
-
-# MOS subcircuits of the kit
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 # The supply current, which sums a branch of every device on the supply
 SUPPLY_FIGURE = "iq_na"
@@ -49,7 +45,7 @@ def read_log_lines(lines, where="a run"):
     """The figures of printed lines; a name printed twice fails."""
     figures = {}
     for line in lines:
-        match = LINE.match(line)
+        match = FIGURE.match(line)
         if match:
             if match.group(1) in figures:
                 raise CompareError(f"{where} prints {match.group(1)} twice")

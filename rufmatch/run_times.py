@@ -89,7 +89,8 @@ def read_run(bench, folder):
         raise TimesError(f"{log} is older than {command}")
     phases = dict.fromkeys(PHASES, 0.0)
     split = True
-    for deck in decks_of(folder):
+    decks = decks_of(folder)
+    for deck in decks:
         out = deck.with_suffix(".out")
         if not out.is_file():
             raise TimesError(f"{deck} has no output beside it")
@@ -109,8 +110,8 @@ def read_run(bench, folder):
             split = False
             phases["solve"] += length
     # the time before the first deck: the driver's start-up and any wait on a cache's lock
-    decks = [deck.stat().st_mtime for deck in decks_of(folder)]
-    phases["wait"] = max(0.0, min(decks) - command.stat().st_mtime) if decks else seconds
+    written = [deck.stat().st_mtime for deck in decks]
+    phases["wait"] = max(0.0, min(written) - command.stat().st_mtime) if written else seconds
     phases["other"] = max(0.0, seconds - sum(phases.values()))
     waits = WAITED.findall(log.read_text())
     locked = sum(float(value) for value in waits) if waits else None

@@ -13,7 +13,7 @@ CORNER = (27.0, 1.2)
 
 # Solve tolerances of every bench (powerup.SOLVE_OPTIONS). Two solutions that each stop within one tolerance of
 # the circuit's may lie two apart.
-RELTOL, VNTOL, ABSTOL = 1e-5, 1e-6, 1e-13
+RELTOL, VNTOL, ABSTOL = run_compare.RELTOL, run_compare.VNTOL, run_compare.ABSTOL_A
 
 # The rectifier's turn-round node, which carries only T8's leakage at rest, so that abstol leaves its voltage free
 # by abstol times its resistance to ground (about 0.8 Tohm at tt, so tens of millivolts)
@@ -90,12 +90,7 @@ def old_path(bench, run, folder):
 def supply_devices(bench, run):
     """How many MOS devices of the extracted channel have a terminal on the supply net."""
     _, netlist = files(bench, run)
-    count = 0
-    for line in re.sub(r"\n\+", " ", netlist.read_text()).splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[5] in powerup.MOS_MODELS and any(
-                node == "vdd" or node.startswith("vdd__") for node in fields[1:5]):
-            count += 1
+    count = run_compare.supply_devices(netlist.read_text())
     if not count:
         pytest.fail(f"no MOS device on the supply in the netlist of {bench} at {run}")
     return count
