@@ -7,10 +7,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DESIGN := build/sizing/channel.json
 BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
+VIEWS := build/views/xschem/channel.sym build/views/lef/channel.lef build/views/xschem/channel_ac.spice
 
-.PHONY: all check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-analysis consonant-table
+.PHONY: all views check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-analysis consonant-table
 
-all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds)
+all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds) $(VIEWS)
 
 # set up the virtual environment
 $(VENV)/done: pyproject.toml
@@ -33,6 +34,24 @@ build/gds/%.gds: $(DESIGN) blocks/%.py scripts/layout.py $(LIBRARY)
 	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp klayout -zz -rd block=$* -rd design=$(DESIGN) \
 		-rd out=$@ -r scripts/layout.py; status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# write the hand-over views: the symbol from the port list, the LEF from the built GDS, and the xschem netlist
+# of the symbol's testbench
+build/views/xschem/%.sym: $(DESIGN) build/netlists/%.spice blocks/%.py scripts/symbol.py rufmatch/views/symbol.py \
+		rufmatch/views/ports.py
+	$(PY) scripts/symbol.py $* --design $(DESIGN) --netlist build/netlists/$*.spice --out $@
+
+build/views/lef/%.lef: build/gds/%.gds $(DESIGN) blocks/%.py scripts/lef.py rufmatch/views/lef.py rufmatch/views/ports.py
+	$(PY) scripts/lef.py $* --design $(DESIGN) --gds $< --out $@
+
+build/views/xschem/channel_ac.spice: views/xschem/channel_ac.sch views/xschem/channel.sym views/xschem/xschemrc \
+		scripts/xschem_netlist.py rufmatch/views/xschem.py
+	$(PY) scripts/xschem_netlist.py $< --out $(dir $@)
+
+# copy the built symbol and LEF over the committed ones, after a change to the cell or its generators
+views: build/views/xschem/channel.sym build/views/lef/channel.lef
+	cp build/views/xschem/channel.sym views/xschem/channel.sym
+	cp build/views/lef/channel.lef views/lef/channel.lef
 
 # draw the phase portraits and write the tables of doc/sizing.rst, both committed as generated files
 portraits: $(DESIGN)

@@ -3,6 +3,9 @@ import copy
 
 PORTS = ["vdd", "vss", "ibias", "bp", "out"]
 
+# Directions of the ports for the symbol and the LEF; bp takes the input current and carries the bandpass output
+DIRECTIONS = {"vdd": "power", "vss": "ground", "ibias": "input", "bp": "inout", "out": "output"}
+
 # Internal nets named in the layout: the rectifier node and the turn-round mirror's input
 NAMED = ("r", "t")
 

@@ -358,3 +358,25 @@ because ngspice's own gmin and source stepping do not converge on the
 extracted channel, take another 2.8 minutes to fail. The whole run stays under
 half of its 60 minutes, and the channel's sign-off is about 5.7 minutes under
 its own line.
+
+The symbol's second simulation solves without the power-up
+-----------------------------------------------------------
+
+The plan holds the netlist of the symbol's testbench to the project's ac bench
+on the channel's schematic netlist. The ac bench's power-up driver
+(``benches/powerup.py``) cannot run on that netlist. Its 10 ms ramp stops with
+"timestep too small" on node ``ibias`` at 3.4 ms at tt, because the schematic
+has no wiring capacitance on that node (the run of the comparison while the
+views were built). The comparison therefore runs the ac bench deck itself
+(``benches/ac.sp``) on the schematic netlist, solved by ngspice's own
+operating point at the power-up's tolerances (reltol 1e-5, abstol 0.1 pA,
+vntol 1 uV), the same way the symbol's testbench solves. The sweep, the
+measures and the sources are the bench's own. At the default reltol of 1e-3
+the peak gain of the same deck came out 0.01 % higher, which is why both decks
+are solved at the tighter tolerances.
+
+The plan does not say how the symbol finds the channel's netlist. Its
+``spice_sym_def`` line includes ``channel.spice`` from the folder that the Tcl
+variable ``RUFMATCH_NETLISTS`` names, and ``views/xschem/xschemrc`` sets that
+variable to ``build/netlists``, so xschem writes no empty subcircuit for the
+symbol.

@@ -17,15 +17,15 @@ the benches all read that file. `doc/sizing.rst` is the guide to the study.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen
-and the sign-off command `signoff` on the path. Then run:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen,
+xschem, OpenROAD and the sign-off command `signoff` on the path. Then run:
 
     make
     make check
 
 `make` creates a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`, sizes the channel, and writes every netlist and GDS under
-`build/`. `make check` runs the tests, the centroid check on every built cell
+`build/`, and the channel's views under `build/views/` (see Views below). `make check` runs the tests, the centroid check on every built cell
 (`make centroid`), the gradient test of the input pair (`make gradient`), the
 guard-ring check on every built cell (`make guard-ring`), `signoff run signoff/channel.toml` and `signoff run signoff/buffer.toml`, then
 the tests that read the sign-off runs, and prints the open items of
@@ -115,14 +115,18 @@ The specification is in `signoff/channel.limits.toml` and
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
 and faults of the channel. Its benches (ac, ac_ptat, op, shift, tone, consonant) run on the
 extracted `channel`, and signoff also runs DRC and LVS on the `rectifier` and
-`lowpass` cells. Four faults are planted in the channel. Two sit where the
+`lowpass` cells, and holds the channel's LEF and symbol (see Views). Five
+faults are planted in the channel. Two sit where the
 channel reads the design file, and both must fail the centre_frequency row:
 mirror_doubled doubles the I_E0 mirror's output and c1_halved halves C1.
 guard_ring_deleted draws the NMOS ring without its Activ and contacts (its pSD
 and Metal1 stay, so DRC and LVS pass), and the guard-ring check must fail.
 spacing_cut sets one TopMetal1 pad of the cap array 5 nm under the kit's
 TM1.b space (1.64 um) from its neighbouring plate, and the kit's DRC must
-fail. `signoff/buffer.toml` includes the second. Its only
+fail. obstruction_dropped makes the LEF writer leave out the obstructions of
+the metals that carry pins and copies its LEF over the committed one, and the
+lef check must find the inner wires of Metal1 and Metal3 uncovered.
+`signoff/buffer.toml` includes the second. Its only
 cell so far is `input_pair`, on which signoff runs DRC, LVS and RC extraction,
 and it holds the pair's two faults. The buffer's own rows have no bench yet and
 stay on the pending list.
@@ -153,18 +157,80 @@ the I_E0 mirror (MN0, MN1), T1 with T5, T7 with T8, and the turn-round mirror
 input pair has M1 and M2. Single unequal devices such as the cascodes are in no
 group.
 
+## Views
+
+The channel is handed over with an xschem symbol and a LEF abstract. Both are
+written by generators that serve any block, and both are committed.
+
+| view | committed | written by | proved in |
+|---|---|---|---|
+| symbol | `views/xschem/channel.sym` | `scripts/symbol.py` from the design file's ports and the directions in `blocks/channel.py` | xschem netlists `views/xschem/channel_ac.sch`, and ngspice runs that netlist |
+| LEF abstract | `views/lef/channel.lef` | `scripts/lef.py` (KLayout Python) from `build/gds/channel.gds` | OpenROAD reads it after the kit's technology LEF |
+
+`make` writes both under `build/views/`, and `signoff run
+signoff/channel.toml` fails (check rebuilt) where a committed copy differs
+from the one just built. After a change to the channel or to a generator, run
+`make views` to copy the built views over the committed ones.
+
+The symbol's pins carry the port names in the order of the `.subckt` line
+(vdd, vss, ibias, bp, out). Inputs and inouts (ibias, bp) are placed on the left,
+outputs (out) on the right, power (vdd) on top and ground (vss) at the bottom.
+Its `format` and `template` lines are those of the kit's subcircuit symbols,
+and its `spice_sym_def` line includes the channel's netlist from the folder
+that the Tcl variable `RUFMATCH_NETLISTS` names. To use the symbol in xschem,
+start xschem with the project's set-up, which sources the kit's own set-up,
+adds `views/xschem` to the symbol path and sets `RUFMATCH_NETLISTS` to
+`build/netlists`:
+
+    PDK=ihp-sg13g2 xschem --rcfile views/xschem/xschemrc views/xschem/channel_ac.sch
+
+Note that PDK must name the kit, because the kit's set-up takes its paths from
+it. The testbench `channel_ac.sch` places the symbol with a 1.2 V supply, a
+1 nA sink on ibias and an ac current source into bp, and its code blocks load
+the tt models and sweep |v(bp)| from 300 Hz to 4 kHz. `make` netlists it in
+batch mode (`xschem -q -x -n -s`) into `build/views/xschem/channel_ac.spice`,
+with HOME set to a folder under `build/views/xschem/` that holds an `.xschem`
+folder, because xschem writes no netlist without one.
+`tests/test_channel_symbol.py` runs that netlist and the ac bench deck
+(`benches/ac.sp`) on the same schematic netlist at tt, and holds f0 and the
+peak gain of the two within 0.1 %. The ac bench deck is solved there by
+ngspice's own operating point at the power-up's tolerances, because the
+power-up ramp stops with a time step too small on the schematic's ibias node,
+which has no wiring capacitance. The same test netlists a copy of the symbol
+with the pins of bp and out exchanged, and that copy must miss by more than
+1 %.
+
+The LEF abstract is a MACRO of CLASS BLOCK whose SIZE is the bounding box of
+the cell, with ORIGIN set so that the box's lower left corner is the placement
+point and the shapes keep the GDS coordinates. Each port is a PIN (vdd and vss
+of USE POWER and GROUND, ibias INPUT, bp INOUT, out OUTPUT) made of the whole
+merged metal under its label, in rectangles. Every other shape of Metal1 to
+TopMetal2 and of Via1 to TopVia2 is obstructed by one rectangle over each
+merged region. The contacts under Metal1 are not written. The writer fails on a
+missing or unreadable GDS, on a port without a label, on a label over no metal,
+and on an obstruction rectangle that would cover a pin. `signoff run` holds
+the abstract's size, pins and cover against the layout (check lef), and
+`tests/test_openroad.py` has OpenROAD read the kit's technology LEF and then
+the channel's:
+
+    read_lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+    read_lef views/lef/channel.lef
+
+The test fails on any warning or error of the reader, on a size more than one
+grid step from the GDS boundary, and on a pin set other than the port list.
+
 ## Status
 
 The whole channel is laid out as one cell and signed off on its extracted
 netlist. Every binding row of `signoff/channel.limits.toml` is met at tt, ss
-and ff, all four faults of the channel are caught, and `signoff run
+and ff, the four faults of the channel's circuit and layout are caught, and `signoff run
 signoff/channel.toml` ends in SIGNOFF PASS. The figures below are from the
 `signoff run signoff/channel.toml` (SIGNOFF PASS) in a clean clone of commit
 8198921 on 5 cores, but for the consonant_agreement row, whose bench came later
 (`.ci/run` on a clean clone of commit 391cc05 on 2 cores, whose sign-off run also ended in
 SIGNOFF PASS). The project's own rows of `signoff/pending` (the buffer's
-part of the crossing study and the hand-over views) stay open, so no release
-is cut.
+part of the crossing study, the buffer's views, and the channel's Verilog-A
+model and datasheet) stay open, so no release is cut.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -271,10 +337,12 @@ review of that change.
 | `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, ngspice runner, power-up of a bench, the shift and tone benches and their nominal cache, the consonant inputs, the linear reference and the consonant bench, the records of bench runs, the statistics of the mismatch study, the judgement of the crossing study, the sets of the consonant study and the runner of the studies |
 | `rufmatch/checks/` | the project's own checks: the centroid check, the gradient test, the guard-ring check, and the check of ngspice's transient fallback |
 | `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
+| `rufmatch/views/` | the port lists of blocks, the symbol and LEF writers, xschem's batch netlisting and OpenROAD's reading of a LEF |
+| `views/` | the committed views: `views/xschem/` (the channel's symbol, its testbench and the xschem set-up) and `views/lef/` |
 | `blocks/` | one file a block (the bandpass, the rectifier, the lowpass, the whole channel, the input pair): its schematic and its layout |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlist, and the power-up driver that runs them |
 | `signoff/` | the sign-off configurations, the copies of the locked limits, the pending list, and the crossing study's own configuration |
-| `scripts/` | entry points for the netlist writer, for KLayout, for the generated pages and figures, for the writer of the formant table, and for the mismatch, crossing and consonant studies |
+| `scripts/` | entry points for the netlist writer, the symbol and LEF writers, xschem's netlisting, for KLayout, for the generated pages and figures, for the writer of the formant table, and for the mismatch, crossing and consonant studies |
 | `doc/` | the sizing guide, the mismatch, crossing and consonant studies, each with its generated tables and figures, the design review table and changes to the plan |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 
