@@ -41,7 +41,8 @@ build/views/xschem/%.sym: $(DESIGN) build/netlists/%.spice blocks/%.py scripts/s
 		rufmatch/views/ports.py
 	$(PY) scripts/symbol.py $* --design $(DESIGN) --netlist build/netlists/$*.spice --out $@
 
-build/views/lef/%.lef: build/gds/%.gds $(DESIGN) blocks/%.py scripts/lef.py rufmatch/views/lef.py rufmatch/views/ports.py
+build/views/lef/%.lef: build/gds/%.gds $(DESIGN) blocks/%.py scripts/lef.py rufmatch/views/lef.py rufmatch/views/ports.py \
+		rufmatch/checks/centroid.py
 	$(PY) scripts/lef.py $* --design $(DESIGN) --gds $< --out $@
 
 build/views/xschem/channel_ac.spice: views/xschem/channel_ac.sch views/xschem/channel.sym views/xschem/xschemrc \

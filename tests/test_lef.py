@@ -77,7 +77,7 @@ def test_an_obstruction_over_a_pin_fails(tmp_path):
 
 def test_a_missing_or_unreadable_gds_fails(tmp_path):
     print("writing the LEF of a missing GDS, a garbled one and a GDS without the cell")
-    with pytest.raises(LefError, match="missing"):
+    with pytest.raises(LefError, match="no such GDS file"):
         abstract(tmp_path / "none.gds", "tiny", PORTS)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"this is no stream file\n")

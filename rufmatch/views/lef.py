@@ -1,9 +1,8 @@
 """LEF abstracts of built cells"""
-from pathlib import Path
-
 import klayout.db as db
 
 from rufmatch import tech
+from rufmatch.checks.centroid import CentroidError, read_layout, top_cell
 from rufmatch.views.ports import check
 
 # Routing and cut layers of the kit's technology LEF, from the bottom up
@@ -20,18 +19,12 @@ class LefError(ValueError):
 
 
 def read_cell(gds, cell):
-    """The layout and top cell of a GDS file."""
-    path = Path(gds)
-    if not path.is_file():
-        raise LefError(f"{gds} is missing")
-    layout = db.Layout()
+    """The layout and the named cell of a GDS file."""
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{gds} cannot be read: {error}") from None
-    if not layout.has_cell(cell):
-        raise LefError(f"{gds} has no cell {cell}")
-    return layout, layout.cell(cell)
+        layout = read_layout(gds)
+        return layout, top_cell(layout, gds, cell)
+    except CentroidError as error:
+        raise LefError(str(error)) from None
 
 
 def region(layout, cell, name, purpose="drawing"):
