@@ -659,3 +659,65 @@ extracted net within 0.26 uV of each other, the two-point gain of the samples
 equal to the whole sweep's at tt, ss and ff, and the same figures on the new
 and the old path at all 27 op crossings and all 12 ac_ptat crossings. It did
 not run a whole ``signoff run``, the faults, or the op and shift samples.
+
+Second reading of the channel's symbol and LEF views
+----------------------------------------------------
+
+The symbol, its testbench, the LEF writer and OpenROAD's reading were read by
+one helper that saw the requirements and the new code, after they were built.
+This was a second reading of the code and not a design review of the plan,
+which the views do not change. The helper ran its probes on copies of
+commit a003c5b. It found the symbol's pin order unchanged with the symbol
+rotated or flipped, every LEF coordinate on the 5 nm grid, no obstruction
+within the minimum space of a pin, no drawn metal outside the pins and
+obstructions, OpenROAD placing the macro where the GDS puts it (an instance
+at 50 um, 50 um in a small DEF), 356 planar access points and no pin without
+one in OpenROAD's pin access, and the writer refusing a GDS cut short at six
+lengths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - V1
+     - Every via obstruction could be left out with all tests and checks
+       passing, because the test cell had no via and signoff's lef check
+       covers metal only. Cuts sit on the signal pins (Via2 and Via3 on
+       ibias, bp and out), so a router could place a cut too near one.
+     - medium
+     - ``test_a_via_is_obstructed`` draws a Via2 between the Metal3 wire and
+       pin a and requires its obstruction rectangle.
+   * - V2
+     - The OpenROAD test passed on a LEF with ORIGIN 0 0, whose shapes all lie
+       1.28 um and 242.62 um off the GDS. Only signoff's lef check failed.
+     - low
+     - The test now holds the origin to the boundary's corner within one grid
+       step and each port label inside its pin's box
+       (``test_an_origin_off_the_boundary_fails`` at 0 0, at 10 nm off and at
+       5 nm off, which passes, and ``test_a_pin_moved_off_its_label_fails``).
+   * - V3
+     - Where xschem can read the netlist that the symbol includes, it orders
+       the instance's nets by that netlist's ``.subckt`` line and matches the
+       pins by name, so a symbol file with its pins in another order gives the
+       same instance line. The generator's comment said that xschem follows
+       the file's order.
+     - information
+     - The comment and the README say both rules now. The file's order is held
+       by ``test_three_ports_give_three_pins_in_their_order`` and the rebuilt
+       check.
+   * - V4
+     - The symbol used with an xschem set-up that does not set
+       ``RUFMATCH_NETLISTS`` netlists to a line ``?`` and xschem exits 0.
+     - low
+     - The project's netlisting refuses such a line
+       (``test_a_set_up_without_the_netlist_folder_fails``). The README says to start xschem with
+       ``views/xschem/xschemrc``. A designer's own set-up gets no such check.
+   * - V5
+     - One rectangle over each merged region blocks more than the drawn metal
+       (TopMetal2 13478 um2 against 2517 um2).
+     - information
+     - As the requirements ask. The README gives the areas of each such layer.

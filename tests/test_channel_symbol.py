@@ -102,3 +102,15 @@ def test_a_missing_schematic_or_symbol_fails(tmp_path):
     with pytest.raises(XschemError) as error:
         netlist(copy / "channel_ac.sch", tmp_path / "netlist", copy / "xschemrc")
     print(f"  refused: {error.value}")
+
+
+def test_a_set_up_without_the_netlist_folder_fails(tmp_path):
+    print("netlisting the testbench with an xschem set-up that does not set RUFMATCH_NETLISTS")
+    copy = tmp_path / "views" / "xschem"
+    shutil.copytree(VIEWS, copy)
+    text = (copy / "xschemrc").read_text()
+    (copy / "xschemrc").write_text("\n".join(line for line in text.splitlines()
+                                             if not line.startswith("set RUFMATCH_NETLISTS")) + "\n")
+    with pytest.raises(XschemError, match="broken line") as error:
+        netlist(copy / "channel_ac.sch", tmp_path / "netlist", copy / "xschemrc")
+    print(f"  refused: {error.value}")

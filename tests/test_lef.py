@@ -8,9 +8,9 @@ from rufmatch.views.lef import LefError, abstract
 PORTS = [("a", "input"), ("b", "output")]
 
 
-def draw(path, label_b=True, b_over_metal=True, hook=False):
+def draw(path, label_b=True, b_over_metal=True, hook=False, via=False):
     """A cell with pins a and b on Metal2 and an unlabelled Metal3 wire; hook adds a Metal2 wire bent round
-    pin a."""
+    pin a, and via a Via2 where the wire crosses pin a."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("tiny")
@@ -20,6 +20,8 @@ def draw(path, label_b=True, b_over_metal=True, hook=False):
     cell.shapes(metal2).insert(db.Box(0, 0, 2000, 500))
     cell.shapes(metal2).insert(db.Box(0, 3000, 2000, 3500))
     cell.shapes(metal3).insert(db.Box(500, -1000, 1000, 4000))
+    if via:
+        cell.shapes(layout.layer(*tech.layer("Via2"))).insert(db.Box(655, 155, 845, 345))
     if hook:
         for box in (db.Box(-1000, -1000, 3000, -500), db.Box(2500, -1000, 3000, 1000)):
             cell.shapes(metal2).insert(box)
@@ -45,6 +47,15 @@ def test_two_pins_and_one_obstruction(tmp_path):
 
     # the boundary runs from (0, -1) to (2, 4) um
     assert "SIZE 2.000 BY 5.000 ;" in text and "ORIGIN 0.000 1.000 ;" in text
+
+
+def test_a_via_is_obstructed(tmp_path):
+    print("writing the LEF of the same cell with a Via2 between the Metal3 wire and pin a")
+    text = abstract(draw(tmp_path / "tiny.gds", via=True), "tiny", PORTS)
+    obstruction = text[text.index("  OBS"):]
+    print(obstruction)
+    assert "LAYER Via2 ;\n      RECT 0.655 0.155 0.845 0.345 ;" in obstruction
+    assert obstruction.count("LAYER") == 2 and obstruction.count("RECT") == 2
 
 
 def test_supplies_are_power_and_ground(tmp_path):

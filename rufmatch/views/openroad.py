@@ -7,8 +7,8 @@ from pathlib import Path
 from rufmatch import tech
 
 # Lines that the script prints, and the reader's complaints
-MACRO = re.compile(r"^macro (\S+) size (\S+) by (\S+) dbu (\d+)$")
-PIN = re.compile(r"^pin (\S+) (\S+) (\S+)$")
+MACRO = re.compile(r"^macro (\S+) size (\S+) by (\S+) origin (-?\d+) (-?\d+) dbu (\d+)$")
+PIN = re.compile(r"^pin (\S+) (\S+) (\S+) box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
 COMPLAINT = re.compile(r"\[(WARNING|ERROR|CRITICAL)\b|^Error", re.IGNORECASE)
 
 
@@ -29,15 +29,21 @@ def script(lefs, cell):
         f"set master [$db findMaster {cell}]",
         f'if {{$master == "NULL"}} {{ puts "no macro {cell}"; exit 1 }}',
         "set dbu [[$db getTech] getDbUnitsPerMicron]",
-        'puts "macro [$master getName] size [$master getWidth] by [$master getHeight] dbu $dbu"',
-        'foreach mterm [$master getMTerms] { puts "pin [$mterm getName] [$mterm getIoType] [$mterm getSigType]" }',
+        'puts "macro [$master getName] size [$master getWidth] by [$master getHeight] origin [$master getOrigin] '
+        'dbu $dbu"',
+        "foreach mterm [$master getMTerms] {",
+        "  set box [$mterm getBBox]",
+        '  puts "pin [$mterm getName] [$mterm getIoType] [$mterm getSigType] box [$box xMin] [$box yMin] '
+        '[$box xMax] [$box yMax]"',
+        "}",
     ]
     return "\n".join(lines) + "\n"
 
 
 def read_macro(lef, cell, folder, timeout=120):
-    """OpenROAD reads the kit's technology LEF and then lef. Return {'width_um', 'height_um', 'pins'} of cell,
-    pins being (name, direction, use) in the order OpenROAD lists them, and the reader's log. Raise on a
+    """OpenROAD reads the kit's technology LEF and then lef. Return the 'width_um', 'height_um' and 'origin_um'
+    of cell, its 'pins', each (name, direction, use, (left, bottom, right, top) in um in the LEF's coordinates)
+    in the order OpenROAD lists them, and the reader's 'log'. Raise on a
     missing file, a warning or error of the reader, a failed run or output that does not parse."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -64,8 +70,11 @@ def read_macro(lef, cell, folder, timeout=120):
     macros = [MACRO.match(line) for line in log.splitlines() if MACRO.match(line)]
     if len(macros) != 1:
         raise ReaderError(f"OpenROAD printed {len(macros)} macro lines, not one")
-    name, width, height, dbu = macros[0].groups()
+    name, width, height, x, y, dbu = macros[0].groups()
     if name != cell:
         raise ReaderError(f"OpenROAD printed macro {name}, not {cell}")
-    pins = [PIN.match(line).groups() for line in log.splitlines() if PIN.match(line)]
-    return {"width_um": int(width) / int(dbu), "height_um": int(height) / int(dbu), "pins": pins, "log": log}
+    scale = int(dbu)
+    pins = [(pin, direction, use, tuple(int(value) / scale for value in box))
+            for pin, direction, use, *box in (PIN.match(line).groups() for line in log.splitlines() if PIN.match(line))]
+    return {"width_um": int(width) / scale, "height_um": int(height) / scale,
+            "origin_um": (int(x) / scale, int(y) / scale), "pins": pins, "log": log}

@@ -66,7 +66,8 @@ def symbol(cell, ports, note):
              f"P 4 5 {-half_width} {-half_height} {half_width} {-half_height} {half_width} {half_height} "
              f"{-half_width} {half_height} {-half_width} {-half_height} {{}}"]
 
-    # write the pins in the order of the port list, because xschem's @pinlist follows it
+    # write the pins in the order of the port list, which xschem's @pinlist follows where it cannot read the
+    # included subcircuit's .subckt line
     for name, direction in ports:
         x, y, stub, text = place[name]
         lines += [stub, _pin(name, direction, x, y), text]

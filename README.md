@@ -173,7 +173,12 @@ from the one just built. After a change to the channel or to a generator, run
 `make views` to copy the built views over the committed ones.
 
 The symbol's pins carry the port names in the order of the `.subckt` line
-(vdd, vss, ibias, bp, out). Inputs and inouts (ibias, bp) are placed on the left,
+(vdd, vss, ibias, bp, out). Where xschem can read the netlist that the symbol
+includes, it writes the instance's nets in the order of that netlist's
+`.subckt` line and matches them to the pins by name, and otherwise in the order
+of the pins in the symbol file. Both give the same instance line, because the
+generator writes the pins in `.subckt` order (held by `tests/test_symbol.py`
+and the rebuilt check). Inputs and inouts (ibias, bp) are placed on the left,
 outputs (out) on the right, power (vdd) on top and ground (vss) at the bottom.
 Its `format` and `template` lines are those of the kit's subcircuit symbols,
 and its `spice_sym_def` line includes the channel's netlist from the folder
@@ -197,8 +202,9 @@ peak gain of the two within 0.1 %. The ac bench deck is solved there by
 ngspice's own operating point at the power-up's tolerances, because the
 power-up ramp stops with a time step too small on the schematic's ibias node,
 which has no wiring capacitance. The same test netlists a copy of the symbol
-with the pins of bp and out exchanged, and that copy must miss by more than
-1 %.
+whose pins bp and out exchange names, each staying where it is drawn, and that
+copy must miss by more than 1 %. The source then drives the channel's out, and
+|v(bp)| has no peak in the sweep.
 
 The LEF abstract is a MACRO of CLASS BLOCK whose SIZE is the bounding box of
 the cell, with ORIGIN set so that the box's lower left corner is the placement
@@ -206,7 +212,13 @@ point and the shapes keep the GDS coordinates. Each port is a PIN (vdd and vss
 of USE POWER and GROUND, ibias INPUT, bp INOUT, out OUTPUT) made of the whole
 merged metal under its label, in rectangles. Every other shape of Metal1 to
 TopMetal2 and of Via1 to TopVia2 is obstructed by one rectangle over each
-merged region. The contacts under Metal1 are not written. The writer fails on a
+merged region. The contacts under Metal1 are not written. Note that a
+rectangle over each merged region blocks more than the drawn metal. In
+`views/lef/channel.lef` the obstructions of TopMetal2 cover 13478 um2 against
+2517 um2 drawn, those of Metal2 6339 um2 against 341 um2, and those of
+TopMetal1 21840 um2 against 15775 um2, of a cell of 26169 um2 (areas of the
+LEF of commit a003c5b, read with KLayout). A router therefore finds less room
+over the cell on those layers than the drawn metal leaves. The writer fails on a
 missing or unreadable GDS, on a port without a label, on a label over no metal,
 and on an obstruction rectangle that would cover a pin. `signoff run` holds
 the abstract's size, pins and cover against the layout (check lef), and
@@ -216,8 +228,9 @@ the channel's:
     read_lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     read_lef views/lef/channel.lef
 
-The test fails on any warning or error of the reader, on a size more than one
-grid step from the GDS boundary, and on a pin set other than the port list.
+The test fails on any warning or error of the reader, on a size or an
+origin more than one grid step from the GDS boundary, on a port label outside
+its pin, and on a pin set other than the port list.
 
 ## Status
 
