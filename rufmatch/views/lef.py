@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from rufmatch import tech
-from rufmatch.checks.centroid import CentroidError, read_layout, top_cell
+from rufmatch.checks.centroid import CentroidError, flat, read_layout, top_cell, top_texts
 from rufmatch.views.ports import check
 
 # Routing and cut layers of the kit's technology LEF, from the bottom up
@@ -27,27 +27,14 @@ def read_cell(gds, cell):
         raise LefError(str(error)) from None
 
 
-def region(layout, cell, name, purpose="drawing"):
-    """The merged shapes of one kit layer in the cell and everything under it."""
-    number, datatype = tech.layer(name, purpose)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def labels(layout, cell, ports):
     """(metal, point) of every label of each port: texts on a metal's pin or text purpose in the top cell."""
     found = {name: [] for name in ports}
     for metal in METALS:
         for purpose in ("pin", "text"):
-            index = layout.find_layer(*tech.layer(metal, purpose))
-            if index is None:
-                continue
-            for shape in cell.shapes(index).each(db.Shapes.STexts):
-                text = shape.text
-                if text.string in found:
-                    found[text.string].append((metal, db.Point(text.x, text.y)))
+            for string, where in top_texts(layout, cell, tech.layer(metal, purpose)):
+                if string in found:
+                    found[string].append((metal, db.Point(where.x, where.y)))
     return found
 
 
@@ -75,7 +62,7 @@ def abstract(gds, cell, ports):
         raise LefError(f"cell {cell} in {gds} is empty")
 
     # find the metal under each port's labels
-    metal = {name: region(layout, top, name) for name in METALS}
+    metal = {name: flat(layout, top, name) for name in METALS}
     found = labels(layout, top, [name for name, _ in ports])
     pins = {}
     for name, _ in ports:
@@ -93,7 +80,7 @@ def abstract(gds, cell, ports):
     # obstruct the rest of the metal and every via
     obstructions = []
     for layer in METALS + VIAS:
-        rest = metal[layer] if layer in metal else region(layout, top, layer)
+        rest = metal[layer] if layer in metal else flat(layout, top, layer)
         for shapes in pins.values():
             if layer in shapes:
                 rest = rest - shapes[layer]
@@ -101,7 +88,7 @@ def abstract(gds, cell, ports):
                        key=lambda box: (box.bottom, box.left, box.top, box.right))
         # refuse a rectangle that would cover a pin, because a router could not reach that pin
         for name, shapes in pins.items():
-            covered = shapes.get(layer, db.Region()) & db.Region(boxes) if layer in shapes else db.Region()
+            covered = shapes[layer] & db.Region(boxes) if layer in shapes else db.Region()
             if not covered.is_empty():
                 raise LefError(f"an obstruction on {layer} around {covered.bbox()} covers pin {name}")
         if boxes:

@@ -36,8 +36,8 @@ def check(ports):
 
 def subckt_ports(text, cell):
     """Port names of the .subckt line of cell in a netlist's text."""
-    found = [line.split()[2:] for line in text.splitlines()
-             if line.lower().startswith(".subckt ") and len(line.split()) > 1 and line.split()[1] == cell]
+    found = [words[2:] for words in (line.split() for line in text.splitlines())
+             if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell]
     if len(found) != 1:
         raise PortError(f"the netlist has {len(found)} .subckt lines of {cell}, not one")
     return found[0]
@@ -58,7 +58,9 @@ def port_list(cell, design, netlist=None):
     if extra:
         raise PortError(f"blocks/{cell}.py gives directions of {' '.join(extra)}, which are no ports")
     ports = check([(name, directions[name]) for name in names])
-    if netlist is not None and subckt_ports(netlist, cell) != names:
-        raise PortError(f"the .subckt line of {cell} orders its ports {' '.join(subckt_ports(netlist, cell))}, "
-                        f"the design file {' '.join(names)}")
+    if netlist is not None:
+        order = subckt_ports(netlist, cell)
+        if order != names:
+            raise PortError(f"the .subckt line of {cell} orders its ports {' '.join(order)}, "
+                            f"the design file {' '.join(names)}")
     return ports

@@ -36,10 +36,10 @@ def symbol(cell, ports, note):
     def on_pitch(value):
         return -(-value // PITCH) * PITCH
 
-    names = [len(name) for name in sides["left"]] or [0], [len(name) for name in sides["right"]] or [0]
+    left, right = (max(map(len, sides[side]), default=0) for side in ("left", "right"))
     rows = max(len(sides["left"]), len(sides["right"]), 1)
     columns = max(len(sides["top"]), len(sides["bottom"]), 1)
-    half_width = max(2 * PITCH, on_pitch(max(names[0]) * CHAR + MARGIN + max(names[1]) * CHAR),
+    half_width = max(2 * PITCH, on_pitch(left * CHAR + MARGIN + right * CHAR),
                      on_pitch((columns - 1) * PITCH // 2 + PITCH), on_pitch(len(cell) * CHAR // 2 + MARGIN))
     half_height = on_pitch((rows - 1) * PITCH // 2 + PITCH)
 
