@@ -7,9 +7,10 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DESIGN := build/sizing/channel.json
 BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
-VIEWS := build/views/xschem/channel.sym build/views/lef/channel.lef build/views/xschem/channel_ac.spice
+VIEWS := build/views/xschem/channel.sym build/views/lef/channel.lef build/views/xschem/channel_ac.spice \
+	build/views/channel.osdi build/views/veriloga/channel.lib
 
-.PHONY: all views check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-analysis consonant-table
+.PHONY: all views model-speed check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-analysis consonant-table
 
 all: $(BLOCKS:%=build/netlists/%.spice) $(BLOCKS:%=build/gds/%.gds) $(VIEWS)
 
@@ -49,10 +50,25 @@ build/views/xschem/channel_ac.spice: views/xschem/channel_ac.sch views/xschem/ch
 		scripts/xschem_netlist.py rufmatch/views/xschem.py
 	$(PY) scripts/xschem_netlist.py $< --out $(dir $@)
 
-# copy the built symbol and LEF over the committed ones, after a change to the cell or its generators
-views: build/views/xschem/channel.sym build/views/lef/channel.lef
+# compile the channel's Verilog-A model for ngspice, and write its cards from the design file
+build/views/channel.osdi: views/veriloga/channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf: $@ was not written"; exit 1; }
+
+build/views/veriloga/channel.lib: $(DESIGN) scripts/model_card.py rufmatch/views/model.py
+	$(PY) scripts/model_card.py --design $(DESIGN) --out $@
+
+# copy the built symbol, LEF and model cards over the committed ones, after a change to the cell or its generators
+views: build/views/xschem/channel.sym build/views/lef/channel.lef build/views/veriloga/channel.lib
 	cp build/views/xschem/channel.sym views/xschem/channel.sym
 	cp build/views/lef/channel.lef views/lef/channel.lef
+	cp build/views/veriloga/channel.lib views/veriloga/channel.lib
+
+# time the model's tone against the extracted channel's at tt, and drive a 16-channel bank of the model with
+# KA (initial), outside CI
+model-speed: all
+	$(PY) scripts/model_speed.py
 
 # draw the phase portraits and write the tables of doc/sizing.rst, both committed as generated files
 portraits: $(DESIGN)

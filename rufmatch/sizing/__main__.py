@@ -38,6 +38,11 @@ def main():
     # choose currents, capacitors and mirror sizes of the bandpass
     values, by_corner, history = design.design({**FIRST_GUESS, **rectifier.FIRST_GUESS}, q_design, runs)
 
+    # survey T1 and T2 at twice their currents, for the specific currents of the Verilog-A model
+    for corner, extra in zip(by_corner, spice.parallel(lambda c: design.doubled(values, c, runs / "doubled" / c),
+                                                       by_corner)):
+        by_corner[corner].update(extra)
+
     # study the loop under the full-scale centre tone
     studies = {}
     for corner, figures in by_corner.items():

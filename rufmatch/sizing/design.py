@@ -81,8 +81,20 @@ def measure(values, corner, folder, temp=27, vdd=1.2):
 
     return {"corner": corner, "temp": temp, "V_t": vt, "n1": t1["n"], "kappa": t2["kappa"], "m2": t2["source_n"],
             "g1": node1["g"], "g2": node2["g"], "cn1": node1["c"], "cn2": node2["c"], "cn2_t5": rectifier_node2["c"], "unit_cap": unit, "V2": v2, "V1": v1,
-            "vnc": vnc, "vpc": vpc, "nbias": vnb, "slope_p": slope_p, "slope_n": slope_n,
+            "vsg0": vsg, "vnc": vnc, "vpc": vpc, "nbias": vnb, "slope_p": slope_p, "slope_n": slope_n,
             "avt": mismatch_coefficients()}
+
+
+def doubled(values, corner, folder, temp=27):
+    """Slope factors of T1 and of the follower T2 at twice their currents, as a channel at twice the bias runs
+    them: T1's gate voltage rises with the current, and T2's source sits on it. With the figures at the design
+    currents they give each device's specific current, which the Verilog-A model's cards need."""
+    folder = Path(folder)
+    dev = device_map(values)
+    cur = currents(values)
+    t1 = devices.gate_sweep(dev["T1"], 2 * cur["I_D0"], corner, temp, folder / "t1", vd=0.15)
+    t2 = devices.follower_kappa(dev["T2"], 2 * cur["I_E0"], corner, temp, folder / "t2", vsource=t1["vgs"])
+    return {"n1_doubled": t1["n"], "m2_doubled": t2["source_n"]}
 
 
 def measure_corners(values, folder):

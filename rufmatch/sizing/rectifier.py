@@ -84,4 +84,8 @@ FIRST_GUESS = {
     "mpk_units": 1,
     "t9": {"w": 2.0, "l": 10.0, "series": 2}, "t9_units": 5,
     "co_units": 58,
+    # wiring capacitance of the rectifier node to other nets, from the extracted channel; it slows the node's
+    # rise to T7's turn-on each period, which the Verilog-A model keeps. tests/after_signoff/test_extracted_wiring.py
+    # holds it within 25 % of the last sign-off run
+    "wiring_r": 51e-15,
 }

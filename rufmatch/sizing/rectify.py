@@ -187,6 +187,22 @@ def slope_t9(values, corner, folder, temp=27):
     return devices.gate_sweep(dev["T9"], current, corner, temp, folder, vd=0.3)
 
 
+def rectifier_node(values, figures, corner, folder, temp=27):
+    """T7's gate voltage and slope factor at I_K, and the devices' capacitance on the rectifier node there.
+
+    The node is held at T7's gate voltage, with node 2 at its rest level and the cascode at its bias."""
+    dev = device_map(values)
+    t7 = devices.gate_sweep(dev["T7"], rectifier.currents(values)["I_K"], corner, temp, Path(folder) / "t7", vd=0.3)
+    lines = devices.placed(dev["T5"], d="r", g="bp", s="0", b="0")
+    lines += devices.placed(dev["T6C"], d="r", g="vpc", s="p6", b="vdd")
+    lines += devices.placed(dev["T7"], d="r", g="r", s="0", b="0")
+    lines += devices.placed(dev["T8"], d="t", g="r", s="0", b="0")
+    node = devices.drain_conductance(lines, "r", t7["vgs"], corner, temp, Path(folder) / "cr",
+                                     {"vdd": 1.2, "bp": figures["V2"], "vpc": 1.2 - figures["vpc"], "p6": 1.1,
+                                      "t": 1.1})
+    return {"vgs7": t7["vgs"], "n7": t7["n"], "cr_devices": node["c"]}
+
+
 def t9_for(values, rest_low, n9_vt, unit_area):
     """Least T9 array of square-ish series by parallel units that keeps its sigma and the lowest output.
 
@@ -232,7 +248,8 @@ def design(values, by_corner, studies, folder):
           f"about {predicted_low:.3f} V")
 
     # size Co for the cutoff at rest
-    n9 = dict(zip(by_corner, spice.parallel(lambda c: slope_t9(values, c, folder / "n9" / c)["n"], by_corner)))
+    t9 = dict(zip(by_corner, spice.parallel(lambda c: slope_t9(values, c, folder / "n9" / c), by_corner)))
+    n9 = {c: sweep["n"] for c, sweep in t9.items()}
     i_k = rectifier.currents(values)["I_K"]
     co = i_k / (2 * math.pi * n9["tt"] * by_corner["tt"]["V_t"] * CUTOFF_HZ)
     values = dict(values, co_units=max(1, round(co / by_corner["tt"]["unit_cap"])))
@@ -254,7 +271,12 @@ def design(values, by_corner, studies, folder):
     else:
         raise ValueError(f"no gain up to {total} brings zero_shift to {ZERO_SHIFT_DESIGN_PCT:g} %")
 
-    record.update(n9=n9, output_sigma_v=sigma, gain=total, co_f=co, tones=runs)
+    # survey the rectifier node for the Verilog-A model
+    node = dict(zip(by_corner, spice.parallel(
+        lambda c: rectifier_node(values, by_corner[c], c, folder / "node" / c), by_corner)))
+
+    record.update(node=node, n9=n9, t9_vgs={c: sweep["vgs"] for c, sweep in t9.items()}, output_sigma_v=sigma, gain=total,
+                  co_f=co, tones=runs)
     return values, record
 
 
