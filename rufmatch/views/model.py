@@ -96,7 +96,8 @@ def card(design, corner, bank=None):
             "r_k": branch["I_K"] / ibias, "r_8": float(values["t8_units"]),
             "gain": float(values["t8_units"] * values["mr1_units"]),
             "dead": record["dead_zone"][corner]["d"],
-            "v20": figures["V2"], "kappa": figures["kappa"], "v10": figures["V1"], "g1": figures["g1"], "g2": figures["g2"],
+            "v20": figures["V2"], "kappa": figures["kappa"], "v10": figures["V1"],
+            "g1": figures["g1"], "g2": figures["g2"],
             "n7": record["node"][corner]["n7"], "vr7": record["node"][corner]["vgs7"],
             "n9": record["n9"][corner], "vout0": record["t9_vgs"][corner],
             "c1": loop["C1"], "c2": loop["C2"], "cr": record["node"][corner]["cr_devices"] + values["wiring_r"],
@@ -139,7 +140,8 @@ def deck(kind, card_path, model, osdi, ibias=1e-9, amplitude=None, freq=TONE_HZ,
     path = Path(decks) / f"{kind}.sp"
     if not path.is_file():
         raise ModelError(f"no deck {path}")
-    marks = {"CARD": Path(card_path).resolve(), "MODEL": model, "OSDI": Path(osdi).resolve(), "IBIAS": f"{ibias:.6g}"}
+    marks = {"CARD": Path(card_path).resolve(), "MODEL": model, "OSDI": Path(osdi).resolve(),
+             "IBIAS": f"{ibias:.6g}"}
     if kind == "tone":
         if amplitude is None:
             raise ModelError("the tone deck needs an amplitude")

@@ -10,7 +10,7 @@ COUPLING_MOST_F = 3e-15
 
 def test_allowance_matches_extraction(design, extracted_channel):
     text = extracted_channel
-    for net, key in (("n1", "wiring_n1"), ("bp", "wiring_bp")):
+    for net, key in (("n1", "wiring_n1"), ("bp", "wiring_bp"), ("r", "wiring_r")):
         total, _ = wiring.node_capacitance(text, net)
         allowance = design["values"][key]
         print(f"  {net}: extracted {total * 1e15:.1f} fF, allowance {allowance * 1e15:.1f} fF")
