@@ -19,7 +19,8 @@ TONE_HZ = 1043.35
 
 # Parameters of a card, in the order of the model's declaration
 PARAMETERS = ("vt", "ibias_nom", "np", "vsg0", "r_d0", "r_e0", "r_mn0", "r_nc", "r_5", "r_k", "r_8", "gain", "dead",
-              "n1", "is1", "v20", "kappa", "m2", "is2", "v10", "g1", "g2", "n7", "vr7", "n9", "vout0", "c1", "c2", "cr", "co")
+              "n1", "is1", "v20", "kappa", "m2", "is2", "v10", "g1", "g2", "n7", "vr7", "n9", "vout0",
+              "c1", "c2", "cr", "co")
 
 # Marks of a deck template that the runner fills; one left over is an error
 MARK = re.compile(r"@([A-Z_]+)@")
