@@ -8,7 +8,7 @@ DESIGN := build/sizing/channel.json
 BLOCKS := bandpass rectifier lowpass channel input_pair
 LIBRARY := $(wildcard rufmatch/*.py rufmatch/primitives/*.py)
 VIEWS := build/views/xschem/channel.sym build/views/lef/channel.lef build/views/xschem/channel_ac.spice \
-	build/views/channel.osdi build/views/veriloga/channel.lib
+	build/views/channel.osdi build/views/veriloga/channel.inc
 
 .PHONY: all views model-speed check test signoff centroid gradient guard-ring pending clean portraits doc-tables mc crossings consonants consonant-analysis consonant-table
 
@@ -56,14 +56,14 @@ build/views/channel.osdi: views/veriloga/channel.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "openvaf: $@ was not written"; exit 1; }
 
-build/views/veriloga/channel.lib: $(DESIGN) scripts/model_card.py rufmatch/views/model.py
+build/views/veriloga/channel.inc: $(DESIGN) scripts/model_card.py rufmatch/views/model.py
 	$(PY) scripts/model_card.py --design $(DESIGN) --out $@
 
 # copy the built symbol, LEF and model cards over the committed ones, after a change to the cell or its generators
-views: build/views/xschem/channel.sym build/views/lef/channel.lef build/views/veriloga/channel.lib
+views: build/views/xschem/channel.sym build/views/lef/channel.lef build/views/veriloga/channel.inc
 	cp build/views/xschem/channel.sym views/xschem/channel.sym
 	cp build/views/lef/channel.lef views/lef/channel.lef
-	cp build/views/veriloga/channel.lib views/veriloga/channel.lib
+	cp build/views/veriloga/channel.inc views/veriloga/channel.inc
 
 # time the model's tone against the extracted channel's at tt, and drive a 16-channel bank of the model with
 # KA (initial), outside CI

@@ -8,7 +8,7 @@ from rufmatch.views import model
 from rufmatch.views.model import ModelError
 
 OSDI = ROOT / "build" / "views" / "channel.osdi"
-CARDS = ROOT / "build" / "views" / "veriloga" / "channel.lib"
+CARDS = ROOT / "build" / "views" / "veriloga" / "channel.inc"
 
 # Band of the hand calculations
 HAND = 0.01
@@ -99,7 +99,7 @@ def test_a_missing_model_or_card_or_figure_fails(built, tmp_path):
     with pytest.raises(ModelError, match="compiled model"):
         model.run("op", CARDS, "channel_tt", tmp_path / "none.osdi", tmp_path / "a")
     with pytest.raises(ModelError, match="card"):
-        model.run("op", tmp_path / "none.lib", "channel_tt", OSDI, tmp_path / "b")
+        model.run("op", tmp_path / "none.inc", "channel_tt", OSDI, tmp_path / "b")
     with pytest.raises(ModelError, match="no deck kind"):
         model.run("noise", CARDS, "channel_tt", OSDI, tmp_path / "c")
     decks = tmp_path / "decks"

@@ -123,7 +123,7 @@ def test_a_deck_mark_without_a_value_or_a_value_without_a_mark_fails():
     with pytest.raises(ModelError, match="marks"):
         model.fill("nchan vdd 0 ibias bp out @MODEL@ @CARD@\n", {"MODEL": "channel_tt"})
     with pytest.raises(ModelError, match="marks"):
-        model.fill("nchan vdd 0 ibias bp out @MODEL@\n", {"MODEL": "channel_tt", "CARD": "card.lib"})
+        model.fill("nchan vdd 0 ibias bp out @MODEL@\n", {"MODEL": "channel_tt", "CARD": "card.inc"})
     assert model.fill("x @MODEL@\n", {"MODEL": "channel_tt"}) == "x channel_tt\n"
 
 
@@ -138,7 +138,7 @@ def test_the_tone_shift_refuses_a_falling_or_moving_output():
 
 
 def test_the_script_writes_three_cards(tmp_path):
-    out = tmp_path / "channel.lib"
+    out = tmp_path / "channel.inc"
     print("running scripts/model_card.py on the built design file")
     result = subprocess.run([sys.executable, "scripts/model_card.py", "--out", str(out)], cwd=ROOT,
                             capture_output=True, text=True)

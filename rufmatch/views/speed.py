@@ -12,7 +12,7 @@ from rufmatch.views import model
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "build" / "sizing" / "channel.json"
 OSDI = ROOT / "build" / "views" / "channel.osdi"
-CARDS = ROOT / "build" / "views" / "veriloga" / "channel.lib"
+CARDS = ROOT / "build" / "views" / "veriloga" / "channel.inc"
 TONE_BENCH = ROOT / "benches" / "tone.sp"
 CONFIG = ROOT / "signoff" / "channel.toml"
 OUT = ROOT / "build" / "model_speed"

@@ -14,7 +14,7 @@ RUN = ROOT / "build" / "signoff" / "channel"
 DESIGN = ROOT / "build" / "sizing" / "channel.json"
 NETLIST = "build/netlists/channel.spice"
 OSDI = ROOT / "build" / "views" / "channel.osdi"
-CARDS = ROOT / "build" / "views" / "veriloga" / "channel.lib"
+CARDS = ROOT / "build" / "views" / "veriloga" / "channel.inc"
 
 # Other biases, with the channel's benches run at each and the figures compared. 2 nA is the second point of
 # T1's and T2's fits, so 0.5 nA tries the laws where no survey point lies
