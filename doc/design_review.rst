@@ -579,6 +579,24 @@ with them. Its first minor point is covered now.
        ``.ci/run``, it took 859 s with the consonant bench. Every figure of every
        run agrees with the run before the cut within its tolerance
        (``doc/generated/cut_comparison.rst``).
+   * - V1
+     - The model comparison can fail a sound model and pass a broken one. A
+       card with only MOS figures per corner leaves C1 and C2 at the typical
+       MIM value, about 10 % of f0 at ss and ff against a 3 % band. Without
+       the output conductance of node 1 the model's Q reads about 8 % high
+       and its gain 0.7 dB high. Every deck runs at 1 nA, so a model that
+       fixes its bias inside passes.
+     - serious
+     - C1, C2 and Co of each card are taken at the corner's MIM corner
+       (``test_capacitors_follow_the_mim_corner``), g1 and g2 come from the
+       sizing's survey (``test_co_and_the_conductances_come_from_the_design_file``),
+       and the model's f0 and Q are held to equation (3) of its own card with
+       the conductances within 1 % (``test_f0_and_q_at_tt_match_equation_3``).
+       After sign-off, ``test_model_matches_the_extracted_channel`` compares
+       every corner and ``test_model_follows_another_bias_as_the_extracted_channel``
+       runs both the model and the extracted channel at 2 nA and 0.5 nA. The
+       faults bias_ignored and caps_swapped of ``signoff/channel.toml`` must
+       fail ``tests/test_model.py`` and ``tests/test_model_card.py``.
 
 Review of the cut of the channel's sign-off
 -------------------------------------------
@@ -721,3 +739,95 @@ lengths.
        (TopMetal2 13478 um2 against 2517 um2).
      - information
      - As the requirements ask. The README gives the areas of each such layer.
+
+Review of the changes to the Verilog-A model
+--------------------------------------------
+
+The model's two changes of ``doc/plan_changes.rst`` ("The Verilog-A model keeps
+the rectifier node and an EKV law") were reviewed by one helper that saw the
+specification, the plan, section 2 of A Speech Feature Extraction Circuit
+Suitable for Chip Technology and the proposed change, and not the code. It
+worked its cases by hand and with ngspice runs of single kit devices and of
+stand-in rectifier and lowpass decks of its own. It measured T1's local slope
+factor at 1.505, 1.635 and 1.848 at 2.3, 4.6 and 9.2 nA at tt, close to the
+sizing's survey, and found the EKV fit to T1 well-posed from 0.5 nA to 9 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - finding
+     - severity
+     - covered by
+   * - M1
+     - No compared figure depends on Co, because the settled mean of the
+       lowpass does not. Doubling Co moved the tone shift by 0.9 % and halved
+       the ripple in the reviewer's lowpass run.
+     - medium
+     - The comparison now holds the ripple of the tone (project's own band,
+       20 %) at every corner, and ``test_co_and_the_conductances_come_from_the_design_file``
+       holds Co to its units at the corner's MIM unit.
+   * - M2
+     - The 2 nA deck runs T1 at the second point of its fit, so it cannot show
+       a wrong shape of the law, and it compares f0 alone, so a model whose
+       rectifier and lowpass ignore the bias passes it.
+     - medium
+     - ``test_model_follows_another_bias_as_the_extracted_channel`` also runs the
+       ac deck at 0.5 nA, where no survey point lies, and the op deck at 2 nA
+       (rest output, supply current and node 2's level). Its figures are in
+       ``doc/model.rst``.
+   * - M3
+     - Half the output conductance of node 1 moves Q by 3.9 % and the gain by
+       0.34 dB, both inside their bands.
+     - medium
+     - The model's Q is held to equation (3) of its card within 1 %
+       (``test_f0_and_q_at_tt_match_equation_3``), and the card's g1 and g2 to
+       the survey. A wrong survey of g1 itself would pass both. It is the
+       figure that predicts the channel's Q in the sizing.
+   * - M4
+     - A card holds at 27 C. The rest output of a T9 law fixed at 27 C lies
+       46 mV off at 0 C and 78 mV at 70 C, more than the tone shift.
+     - medium
+     - Not covered. ``doc/model.rst`` says that a card holds at its own
+       temperature whatever ``.temp`` says. Cards at 0 C and 70 C, and a deck
+       against the crossing study, are not written.
+   * - M5
+     - The rectifier node's wiring allowance (51 fF, from one extraction)
+       sets about 17 % to 21 % of the rectified mean, and its 25 % tolerance
+       spans about 3 % to 4 % of tone shift, a quarter of the band.
+     - low
+     - ``tests/after_signoff/test_extracted_wiring.py`` holds the allowance to
+       every sign-off's extraction (51.3 fF in the run of commit 4b3dd2b). The
+       extraction gives one netlist for every corner, so one allowance
+       serves all three. The tolerance is that of nodes 1 and 2.
+   * - M6
+     - A fit of T2 from two gate slopes is ill-conditioned (a slope ratio of
+       1.0088 at tt, Is from 61 nA to 254 nA for 0.003 of it), fails where the
+       slope first falls, and puts gm2 2 % high against the source slope.
+     - low
+     - The card fits T2 to its source slopes at node 2's level (the sizing's
+       ``follower_kappa``), so the local source slope at I_E0 is the measured
+       one by construction. The fit refuses a slope that does not grow
+       (``test_a_slope_that_does_not_grow_or_grows_too_fast_fails``), and so
+       does ``make``. Is of T2 stays poorly known, and matters little because
+       T2 stays in weak inversion. The 0.5 nA and 2 nA decks hold its effect.
+   * - M7
+     - ac.gain_db is the gain at 1043.35 Hz, not a peak, and a scraped log
+       could be a mismatch sample's.
+     - low
+     - The comparison reads peak_ohm, the maximum of the sweep, and only the
+       nominal folders of each bench (``spec/BENCH/CORNER``). It refuses a
+       sign-off run whose netlist hash differs from the build's.
+   * - M8
+     - The tone band admits about 30 % of error in the rectified mean current,
+       and the rest band about 32 % in I_K.
+     - information
+     - The bands are the plan's. ``doc/model.rst`` gives what each band admits.
+   * - M9
+     - Supply current, node 2's level and the ibias pin are not compared, and
+       the model has no mismatch.
+     - medium
+     - The supply current (2 %) and node 2's level (10 mV) are now compared at
+       every corner and at 2 nA (project's own bands). The ibias pin's level
+       is not compared. Mismatch is not modelled, and ``doc/model.rst`` says so.

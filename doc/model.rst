@@ -44,8 +44,8 @@ Loading it in ngspice
 ---------------------
 
 ``make`` compiles the model into ``build/views/channel.osdi`` and writes the
-cards into ``build/views/veriloga/channel.lib``. The committed copy,
-``views/veriloga/channel.lib``, holds one card for each corner (channel_tt,
+cards into ``build/views/veriloga/channel.inc``. The committed copy,
+``views/veriloga/channel.inc``, holds one card for each corner (channel_tt,
 channel_ss, channel_ff), and ``signoff run`` fails where it differs from the
 one just built. A deck loads the model with ``pre_osdi`` and places it as an N
 device:
@@ -53,7 +53,7 @@ device:
 .. code-block:: spice
 
    * one channel from its model
-   .include views/veriloga/channel.lib
+   .include views/veriloga/channel.inc
    vdd vdd 0 1.2
    ibias ibias 0 dc 1n
    iin 0 bp dc 0 ac 1
@@ -75,7 +75,7 @@ Parameters
 ----------
 
 ``scripts/model_card.py`` writes each card from ``build/sizing/channel.json``.
-The values are in ``views/veriloga/channel.lib``.
+The values are in ``views/veriloga/channel.inc``.
 
 .. list-table::
    :header-rows: 1
@@ -160,112 +160,96 @@ their f0. A figure outside its band is a listed miss that prints both values.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 18 18 16 16
+   :widths: 20 10 24 24 24
 
-   * - figure
-     - corner
-     - model
-     - extracted
-     - difference
+   * - figure (model / extracted)
      - band
+     - tt
+     - ss
+     - ff
    * - f0 (Hz)
-     - tt
-     - 1028.0
-     - 1025.2
-     - +0.28 %
      - 3 %
-   * - f0 (Hz)
-     - ss
-     - 937.1
-     - 934.4
-     - +0.29 %
-     - 3 %
-   * - f0 (Hz)
-     - ff
-     - 1137.2
-     - 1134.6
-     - +0.23 %
-     - 3 %
+     - 1028.0 / 1025.2 (+0.28 %)
+     - 937.1 / 934.4 (+0.29 %)
+     - 1137.2 / 1134.6 (+0.23 %)
    * - Q
-     - tt
-     - 5.374
-     - 5.339
-     - +0.66 %
      - 5 %
-   * - Q
-     - ss
-     - 5.335
-     - 5.305
-     - +0.56 %
-     - 5 %
-   * - Q
-     - ff
-     - 5.429
-     - 5.379
-     - +0.93 %
-     - 5 %
-   * - peak gain (ohm)
-     - tt
-     - 1.3414e8
-     - 1.3276e8
-     - +0.090 dB
+     - 5.374 / 5.339 (+0.66 %)
+     - 5.335 / 5.305 (+0.56 %)
+     - 5.429 / 5.379 (+0.93 %)
+   * - peak gain (Mohm)
      - 0.5 dB
-   * - peak gain (ohm)
-     - ss
-     - 1.3398e8
-     - 1.3281e8
-     - +0.076 dB
-     - 0.5 dB
-   * - peak gain (ohm)
-     - ff
-     - 1.3437e8
-     - 1.3257e8
-     - +0.117 dB
-     - 0.5 dB
+     - 134.14 / 132.76 (+0.090 dB)
+     - 133.98 / 132.81 (+0.076 dB)
+     - 134.37 / 132.57 (+0.117 dB)
    * - rest output (V)
-     - tt
-     - 0.386055
-     - 0.386077
-     - -0.022 mV
      - 10 mV
-   * - rest output (V)
-     - ss
-     - 0.429524
-     - 0.429531
-     - -0.007 mV
+     - 0.386055 / 0.386077 (-0.022 mV)
+     - 0.429524 / 0.429531 (-0.007 mV)
+     - 0.340253 / 0.340309 (-0.056 mV)
+   * - tone shift (mV)
+     - 15 %
+     - 50.50 / 50.82 (-0.63 %)
+     - 38.24 / 37.11 (+3.05 %)
+     - 59.62 / 61.27 (-2.69 %)
+   * - ripple (% of the shift)
+     - 20 %
+     - 47.97 / 45.27 (+5.95 %)
+     - 36.61 / 33.47 (+9.38 %)
+     - 61.24 / 59.14 (+3.54 %)
+   * - supply current (nA)
+     - 2 %
+     - 7.0000 / 6.9963 (+0.05 %)
+     - 7.0000 / 6.9951 (+0.07 %)
+     - 7.0002 / 6.9973 (+0.04 %)
+   * - node 2 at rest (V)
      - 10 mV
-   * - rest output (V)
-     - ff
-     - 0.340253
-     - 0.340309
-     - -0.056 mV
-     - 10 mV
-   * - tone shift (mV)
-     - tt
-     - 50.50
-     - 50.82
-     - -0.63 %
-     - 15 %
-   * - tone shift (mV)
-     - ss
-     - 38.24
-     - 37.11
-     - +3.05 %
-     - 15 %
-   * - tone shift (mV)
-     - ff
-     - 59.62
-     - 61.27
-     - -2.69 %
-     - 15 %
-   * - f0 at 2 nA (Hz)
-     - tt
-     - 1961.2
-     - 1952.3
-     - +0.46 %
-     - 3 %
+     - 0.497787 / 0.497860 (-0.073 mV)
+     - 0.541887 / 0.541966 (-0.079 mV)
+     - 0.451365 / 0.451439 (-0.074 mV)
 
-RUN_NOTE
+At other biases the test runs the extracted channel's ac and op benches at tt
+with the bias line changed, on a netlist from ``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - figure (model / extracted)
+     - band
+     - 2 nA
+     - 0.5 nA
+   * - f0 (Hz)
+     - 3 %
+     - 1961.2 / 1952.3 (+0.46 %)
+     - 531.9 / 527.4 (+0.85 %)
+   * - rest output (V)
+     - 10 mV
+     - 0.410635 / 0.410681 (-0.046 mV)
+     - not run
+   * - supply current (nA)
+     - 2 %
+     - 14.0001 / 13.9929 (+0.05 %)
+     - not run
+   * - node 2 at rest (V)
+     - 10 mV
+     - 0.526030 / 0.525881 (+0.149 mV)
+     - not run
+
+The bands of f0, Q, peak gain, rest output and tone shift are the plan's. The
+ripple, supply current and node 2 bands are the project's own. The ripple band
+holds Co, which none of the other figures depends on. Note that the bands are
+wider than they look for the output. The tone shift grows with the log of the
+rectified current, so its 15 % band admits about 30 % of error in the mean
+rectified current, and the 10 mV band of the rest output admits about 30 % in
+I_K.
+
+The figures are those of the ``signoff run signoff/channel.toml`` of commit
+87943dc on 8 cores, read by ``tests/after_signoff/test_model_comparison.py``
+with the cards and model of commit 0b07872, which has the same design file. The
+spec check of that run passed 11 of 11 items and its faults check 7 of 7. Its
+rebuilt check failed, because signoff reads a file named ``*.lib`` as Liberty
+and the cards then had that name. They have been ``channel.inc`` since.
 
 The model reached this agreement at its third form. The first, with
 exponential laws and the quasi-static rectifier (4), gave tone shifts of 54.7,
@@ -279,4 +263,101 @@ within 0.5 %. Doubling the bias moves the model's f0 by 1.908, against 2 within
 Speed
 -----
 
-SPEED_NOTE
+``make model-speed`` runs outside CI. It runs the channel's tone at tt (200 pA
+at 1043.35 Hz for 30 periods, with a step and a largest step of a hundredth of
+a period) on the model and on the extracted channel from ``signoff extract``,
+and reads each transient's processor time from the kernel's per-thread
+counters at the first step and at the end, because ngspice's ``rusage
+trantime`` counts elapsed time in this build. The ramp and the operating point
+are left out of both. It then drives a bank of 16 models, channel i with the
+capacitors and the bias of row i of the sizing's bank table, with KA (initial)
+of the consonant synthesiser (seed 1, 141.4 pA rms, 20 ms settling and an 80 ms
+window), and prints each channel's rectified mean.
+
+The figures below are from one ``make model-speed`` of commit 0b07872 on the
+machine vm (8 cores, one ngspice thread, while a ``signoff run`` used the other
+cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - transient CPU (s)
+     - time points
+     - tone shift (mV)
+   * - model, tone at tt
+     - 0.0655
+     - 3810
+     - 50.5
+   * - extracted channel, tone at tt
+     - 71.0
+     - 3008
+     - 50.82
+   * - bank of 16 models, KA (initial), 100 ms
+     - 0.856
+     - 20603
+     -
+
+The extracted channel's transient took 1084 times the model's. The model's
+time is so short (tens of milliseconds) that the ratio moves by tens of
+percent from run to run, and an earlier run of the same code on the same
+machine gave 1794. ngspice counted 3810 time points for the model and wrote
+3410 rows, so about 400 of its steps were taken again, while the extracted
+channel wrote all of its 3008.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - channel
+     - centre (Hz)
+     - rectified mean under KA (initial) (mV)
+   * - 0
+     - 200.0
+     - 0.0001159
+   * - 1
+     - 304.8
+     - 0.0003753
+   * - 2
+     - 421.9
+     - 0.001193
+   * - 3
+     - 552.6
+     - 0.02097
+   * - 4
+     - 698.5
+     - 1.971
+   * - 5
+     - 861.4
+     - 6.471
+   * - 6
+     - 1043.4
+     - 17.44
+   * - 7
+     - 1246.4
+     - 27.49
+   * - 8
+     - 1473.2
+     - 32.46
+   * - 9
+     - 1726.4
+     - 21.8
+   * - 10
+     - 2009.0
+     - 1.282
+   * - 11
+     - 2324.6
+     - 0.1623
+   * - 12
+     - 2677.0
+     - 0.2811
+   * - 13
+     - 3070.4
+     - 0.0004699
+   * - 14
+     - 3509.6
+     - 0.0008695
+   * - 15
+     - 4000.0
+     - 0.003322

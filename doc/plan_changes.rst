@@ -380,3 +380,38 @@ The plan does not say how the symbol finds the channel's netlist. Its
 variable ``RUFMATCH_NETLISTS`` names, and ``views/xschem/xschemrc`` sets that
 variable to ``build/netlists``, so xschem writes no empty subcircuit for the
 symbol.
+
+The Verilog-A model keeps the rectifier node and an EKV law
+-----------------------------------------------------------
+
+The plan's model is state equation (1) with exponential laws, the quasi-static
+rectifier (4) and the lowpass (5). Two parts changed, each after a run of the
+model's decks against the extracted channel of the ``signoff run
+signoff/channel.toml`` of commit 4b3dd2b (8 cores), with the bands of the plan.
+
+* The rectifier keeps its node. With equation (4) the model's tone shift was
+  54.7, 45.3 and 62.2 mV at tt, ss and ff against 50.8, 37.1 and 61.3 mV
+  extracted, so ss lay 22 % above the channel, outside the 15 % band. Each
+  period the rectifier node rises from its rest (about 54 mV, where T5 is in
+  triode) to T7's turn-on (0.38 V at tt, 0.42 V at ss and 0.33 V at ff), and
+  the charge on the node never reaches the output. The model now has the node,
+  T5's weak-inversion triode law, T7's exponential law and the node's
+  capacitance. The sizing surveys T7 at I_K and the devices' capacitance on the
+  node (9 fF), and the design file carries a wiring allowance of 51 fF for it
+  (``wiring_r``, from the extraction of the same run, 51.3 fF), as it does for
+  nodes 1 and 2. The tone shifts became 50.5, 38.2 and 59.6 mV.
+* T1 and T2 follow the EKV law. With exponential laws the model's f0 at 2 nA
+  of bias was 2056 Hz against 1952 Hz extracted (5.3 % off). T1's local slope
+  factor is 1.512 at its design current (2.3 nA), 1.648 at twice it and 1.870
+  at four times it at tt (the sizing's gate sweep of ``rufmatch.sizing.devices``
+  at each current), because T1 carries about a fifth of its specific current,
+  so its gm over I falls with the bias. The sizing now surveys T1 and
+  T2 at twice their currents (``n1_doubled`` and ``m2_doubled``), and the card
+  writer fits each device's weak-inversion slope factor and specific current to
+  the two slopes. The 2 nA f0 became 1961 Hz. The law fitted to the first two
+  slopes gives 1.851 at four times the current, 1.0 % under the sweep.
+
+The per-corner figures of the comparison come from the sign-off run's
+``spec/values.csv`` (f0 and Q) and from the logs of its nominal ac, op and tone
+runs (peak gain, rest output and tone shift), because ``report.json`` holds only
+the worst value of each row.

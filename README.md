@@ -18,7 +18,7 @@ the benches all read that file. `doc/sizing.rst` is the guide to the study.
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen,
-xschem, OpenROAD and the sign-off command `signoff` on the path. Then run:
+xschem, OpenROAD, OpenVAF and the sign-off command `signoff` on the path. Then run:
 
     make
     make check
@@ -115,7 +115,7 @@ The specification is in `signoff/channel.limits.toml` and
 edits. `signoff/channel.toml` includes the first and lists the cells, benches
 and faults of the channel. Its benches (ac, ac_ptat, op, shift, tone, consonant) run on the
 extracted `channel`, and signoff also runs DRC and LVS on the `rectifier` and
-`lowpass` cells, and holds the channel's LEF and symbol (see Views). Five
+`lowpass` cells, and holds the channel's LEF, symbol and model cards (see Views). Seven
 faults are planted in the channel. Two sit where the
 channel reads the design file, and both must fail the centre_frequency row:
 mirror_doubled doubles the I_E0 mirror's output and c1_halved halves C1.
@@ -126,6 +126,11 @@ TM1.b space (1.64 um) from its neighbouring plate, and the kit's DRC must
 fail. obstruction_dropped makes the LEF writer leave out the obstructions of
 the metals that carry pins and copies its LEF over the committed one, and the
 lef check must find the inner wires of Metal1 and Metal3 uncovered.
+bias_ignored makes the Verilog-A model take its mirror currents from its card's
+nominal bias instead of the ibias port, and `tests/test_model.py` must find its
+f0 no longer following a doubled bias. caps_swapped makes the card writer swap
+C1 and C2, and `tests/test_model_card.py` must find C1 away from its units,
+devices and wiring.
 `signoff/buffer.toml` includes the second. Its only
 cell so far is `input_pair`, on which signoff runs DRC, LVS and RC extraction,
 and it holds the pair's two faults. The buffer's own rows have no bench yet and
@@ -159,18 +164,24 @@ group.
 
 ## Views
 
-The channel is handed over with an xschem symbol and a LEF abstract. Both are
-written by generators that serve any block, and both are committed.
+The channel is handed over with an xschem symbol, a LEF abstract and a
+Verilog-A model. The symbol and LEF writers serve any block, and all three are
+committed.
 
 | view | committed | written by | proved in |
 |---|---|---|---|
 | symbol | `views/xschem/channel.sym` | `scripts/symbol.py` from the design file's ports and the directions in `blocks/channel.py` | xschem netlists `views/xschem/channel_ac.sch`, and ngspice runs that netlist |
 | LEF abstract | `views/lef/channel.lef` | `scripts/lef.py` (KLayout Python) from `build/gds/channel.gds` | OpenROAD reads it after the kit's technology LEF |
+| Verilog-A model | `views/veriloga/channel.va` and its cards `views/veriloga/channel.inc` | the model is source, and `scripts/model_card.py` writes the cards from the design file | OpenVAF compiles it to `build/views/channel.osdi`, and ngspice loads that in the model's decks and the comparison with the extracted channel |
 
-`make` writes both under `build/views/`, and `signoff run
-signoff/channel.toml` fails (check rebuilt) where a committed copy differs
-from the one just built. After a change to the channel or to a generator, run
-`make views` to copy the built views over the committed ones.
+`make` writes the symbol, the LEF and the cards under `build/views/`, and
+`signoff run signoff/channel.toml` fails (check rebuilt) where a committed copy
+differs from the one just built. After a change to the channel or to a
+generator, run `make views` to copy the built views over the committed ones.
+`doc/model.rst` is the guide to the model: how to load it, its parameters,
+what it leaves out, its comparison with the extracted channel and its speed.
+`make model-speed`, outside CI, times the model's tone against the extracted
+channel's and drives a 16-channel bank of the model with KA (initial).
 
 The symbol's pins carry the port names in the order of the `.subckt` line
 (vdd, vss, ibias, bp, out). Where xschem can read the netlist that the symbol
@@ -242,8 +253,8 @@ signoff/channel.toml` ends in SIGNOFF PASS. The figures below are from the
 8198921 on 5 cores, but for the consonant_agreement row, whose bench came later
 (`.ci/run` on a clean clone of commit 391cc05 on 2 cores, whose sign-off run also ended in
 SIGNOFF PASS). The project's own rows of `signoff/pending` (the buffer's
-part of the crossing study, the buffer's views, and the channel's Verilog-A
-model and datasheet) stay open, so no release is cut.
+part of the crossing study, the buffer's views, and the datasheets) stay open,
+so no release is cut.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -350,13 +361,13 @@ review of that change.
 | `rufmatch/` | technology rules read from the kit, unit patterns, primitives, placement of a whole block, router, netlist writer, ngspice runner, power-up of a bench, the shift and tone benches and their nominal cache, the consonant inputs, the linear reference and the consonant bench, the records of bench runs, the statistics of the mismatch study, the judgement of the crossing study, the sets of the consonant study and the runner of the studies |
 | `rufmatch/checks/` | the project's own checks: the centroid check, the gradient test, the guard-ring check, and the check of ngspice's transient fallback |
 | `rufmatch/sizing/` | the sizing study (python3 with numpy, scipy and sympy) |
-| `rufmatch/views/` | the port lists of blocks, the symbol and LEF writers, xschem's batch netlisting and OpenROAD's reading of a LEF |
-| `views/` | the committed views: `views/xschem/` (the channel's symbol, its testbench and the xschem set-up) and `views/lef/` |
+| `rufmatch/views/` | the port lists of blocks, the symbol and LEF writers, xschem's batch netlisting, OpenROAD's reading of a LEF, the model's card writer and deck runner, its comparison with the extracted channel and its speed benchmark |
+| `views/` | the committed views: `views/xschem/` (the channel's symbol, its testbench and the xschem set-up), `views/lef/` and `views/veriloga/` (the model, its cards and its decks) |
 | `blocks/` | one file a block (the bandpass, the rectifier, the lowpass, the whole channel, the input pair): its schematic and its layout |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlist, and the power-up driver that runs them |
 | `signoff/` | the sign-off configurations, the copies of the locked limits, the pending list, and the crossing study's own configuration |
-| `scripts/` | entry points for the netlist writer, the symbol and LEF writers, xschem's netlisting, for KLayout, for the generated pages and figures, for the writer of the formant table, and for the mismatch, crossing and consonant studies |
-| `doc/` | the sizing guide, the mismatch, crossing and consonant studies, each with its generated tables and figures, the design review table and changes to the plan |
+| `scripts/` | entry points for the netlist writer, the symbol, LEF and model card writers, xschem's netlisting, the model's speed benchmark, for KLayout, for the generated pages and figures, for the writer of the formant table, and for the mismatch, crossing and consonant studies |
+| `doc/` | the sizing guide, the model's guide, the mismatch, crossing and consonant studies, each with its generated tables and figures, the design review table and changes to the plan |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 
 The layout code runs inside `klayout -zz -r` with `KLAYOUT_PATH` set to the
