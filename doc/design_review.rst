@@ -747,7 +747,7 @@ The model's two changes of ``doc/plan_changes.rst`` ("The Verilog-A model keeps
 the rectifier node and an EKV law") were reviewed by one helper that saw the
 specification, the plan, section 2 of A Speech Feature Extraction Circuit
 Suitable for Chip Technology and the proposed change, and not the code. It
-worked its cases by hand and with ngspice runs of single kit devices and of
+worked its cases by arithmetic and with ngspice runs of single kit devices and of
 stand-in rectifier and lowpass decks of its own. It measured T1's local slope
 factor at 1.505, 1.635 and 1.848 at 2.3, 4.6 and 9.2 nA at tt, close to the
 sizing's survey, and found the EKV fit to T1 well-posed from 0.5 nA to 9 nA.

@@ -59,7 +59,7 @@ def test_c1_holds_its_units_the_devices_and_the_wiring(design):
     values, figures = design["values"], design["figures"]["tt"]
     hand = values["c1_units"] * figures["unit_cap"] + figures["cn1"] + values["wiring_n1"]
     found = model.card(design, "tt")["c1"]
-    print(f"C1 at tt: card {found * 1e12:.5f} pF, by hand {hand * 1e12:.5f} pF")
+    print(f"C1 at tt: card {found * 1e12:.5f} pF, from its units, devices and wiring {hand * 1e12:.5f} pF")
     assert found == pytest.approx(hand, rel=1e-12)
 
 

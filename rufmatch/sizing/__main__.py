@@ -54,6 +54,10 @@ def main():
 
     # choose the rectifier and the lowpass
     values, record = rectify.design(values, by_corner, studies, runs / "rectifier")
+
+    # survey the rectifier node for the Verilog-A model
+    record["node"] = dict(zip(by_corner, spice.parallel(
+        lambda c: rectify.rectifier_node(values, by_corner[c], c, runs / "rectifier" / "node" / c), by_corner)))
     channel = rectifier.channel(values)
 
     # refuse a design without headroom

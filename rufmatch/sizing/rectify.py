@@ -192,7 +192,8 @@ def rectifier_node(values, figures, corner, folder, temp=27):
 
     The node is held at T7's gate voltage, with node 2 at its rest level and the cascode at its bias."""
     dev = device_map(values)
-    t7 = devices.gate_sweep(dev["T7"], rectifier.currents(values)["I_K"], corner, temp, Path(folder) / "t7", vd=0.3)
+    current = rectifier.currents(values)["I_K"]
+    t7 = devices.gate_sweep(dev["T7"], current, corner, temp, Path(folder) / "t7", vd=0.3)
     lines = devices.placed(dev["T5"], d="r", g="bp", s="0", b="0")
     lines += devices.placed(dev["T6C"], d="r", g="vpc", s="p6", b="vdd")
     lines += devices.placed(dev["T7"], d="r", g="r", s="0", b="0")
@@ -271,11 +272,7 @@ def design(values, by_corner, studies, folder):
     else:
         raise ValueError(f"no gain up to {total} brings zero_shift to {ZERO_SHIFT_DESIGN_PCT:g} %")
 
-    # survey the rectifier node for the Verilog-A model
-    node = dict(zip(by_corner, spice.parallel(
-        lambda c: rectifier_node(values, by_corner[c], c, folder / "node" / c), by_corner)))
-
-    record.update(node=node, n9=n9, t9_vgs={c: sweep["vgs"] for c, sweep in t9.items()}, output_sigma_v=sigma, gain=total,
+    record.update(n9=n9, t9_vgs={c: sweep["vgs"] for c, sweep in t9.items()}, output_sigma_v=sigma, gain=total,
                   co_f=co, tones=runs)
     return values, record
 

@@ -1,25 +1,15 @@
 """Tone shift of the extracted channel against the sizing study"""
-import math
 from pathlib import Path
 
 import pytest
 
-from rufmatch.spice import FIGURE
+from rufmatch.views.compare import printed
 
 ROOT = Path(__file__).resolve().parents[2]
 
 # Largest ratio between the sign-off tone shift and the study's large-signal prediction, either way;
 # it catches a factor of 2
 BAND = 1.5
-
-
-def printed(path, name):
-    """The one value printed under a name in a bench's log; none, two or an unreadable one fails."""
-    values = [float(m.group(2)) for m in map(FIGURE.match, Path(path).read_text().splitlines())
-              if m and m.group(1) == name]
-    if len(values) != 1 or not math.isfinite(values[0]):
-        raise ValueError(f"{path}: expected one finite {name}, found {values}")
-    return values[0]
 
 
 def test_printed_needs_one_finite_value(tmp_path):
