@@ -10,7 +10,11 @@ corners, mismatch and extraction.
 The channel follows A Speech Feature Extraction Circuit Suitable for Chip
 Technology, section 2. It is laid out as one cell, `channel`, with the ports
 vdd, vss, ibias (1 nA sunk by an external source), bp (node 2, where the input
-current enters) and out (the lowpass output). One bias diode feeds every
+current enters) and out (the lowpass output). Drive bp with an AC current
+that has no DC part, from a source that adds little capacitance. Node 2 is
+biased by I_E0 alone, so a DC current at bp moves T2's bias and a capacitance
+at bp adds to C2. Both move f0, which lies only about 5 % inside the window
+of the centre_frequency row at ss and ff. One bias diode feeds every
 mirror of the bandpass, the rectifier and the lowpass. Every design value comes
 from the sizing study, which writes `build/sizing/channel.json`. The netlists, the layouts and
 the benches all read that file. `doc/sizing.rst` is the guide to the study.
@@ -269,9 +273,17 @@ so no release is cut.
 | lowpass_ripple (%, stretch, unmet) | 45.3 | 33.5 | 59.1 | 10 |
 | consonant_agreement (%, stretch, unmet, KA (initial)) | 37.9 | 24.5 | 43.3 | 20 |
 
+The centre_frequency and q figures are small-signal figures of bp. They hold
+for an ideal input current with no DC part and nothing else on bp, which is
+how the ac and ac_ptat benches drive it.
+
 The op bench gives the rest levels below, and the tone bench the nominal tone
 shift (the settled mean output under the centre tone, less the rest output).
-The output rises with signal at every corner.
+The output rises with signal at every corner. At the tone's level the loop is
+overdriven, so a tone below the centre can raise the output more than the
+centre tone does. In a band below the centre the output settles at one of two
+levels, depending on whether the tone started from rest or followed a louder
+one.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
